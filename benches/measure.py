@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Figures that ngspice's .meas can't give: bit errors over a CAN pattern, and reference settling."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames; return {name: array} for the wanted columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    names = [name.lower() for name in lines[0]]
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} named columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    table = {}
+    for wanted in columns:
+        match = [index for index, name in enumerate(names) if name == wanted or name.endswith(f"({wanted})")]
+        if len(match) != 1:
+            raise MeasureError(f"{path}: no single column named {wanted} (columns: {' '.join(names)})")
+        table[wanted] = data[:, match[0]]
+    return table
+
+
+def crossings(time, signal, level):
+    """Times where the signal crosses level, by linear interpolation, with the direction (+1 up, -1 down)."""
+    above = signal > level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+        found.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
+    return found
+
+
+# CAN pattern
+
+# 0 is dominant. Single bits of both levels and runs of five, the longest that bit stuffing allows
+CAN_PATTERN = "01011111000001011001"
+
+def pattern_errors(time, drive, idle, supply, rate, bits):
+    """(wrong bits, extra IDLE edges). bits is the pattern as a string, 0 dominant and 1 recessive.
+
+    A dominant bit is a high drive, and IDLE must be high for a recessive bit. The first edge of the
+    drive marks the start of bit 0. Each bit is sampled at 75% of its length, where CAN samples, and
+    every crossing of half the supply by IDLE counts as an edge.
+    """
+    if rate <= 0 or not bits or set(bits) - {"0", "1"}:
+        raise MeasureError("the rate must be positive and the pattern a string of 0 and 1")
+    pattern = np.array([bit == "1" for bit in bits])
+    period = 1.0 / rate
+    threshold = (drive.max() + drive.min()) / 2
+    if drive.max() - drive.min() < 0.5:
+        raise MeasureError("the drive never changes level, so there is no pattern")
+    edges = crossings(time, drive, threshold)
+    start = edges[0][0]
+    samples = start + (np.arange(len(pattern)) + 0.75) * period
+    if samples[-1] > time[-1]:
+        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before the last bit's sample point")
+    expected = np.interp(samples, time, drive) < threshold
+    if np.any(expected != pattern):
+        raise MeasureError(f"the drive does not carry the pattern {bits} at {rate:g} bit/s")
+    seen = np.interp(samples, time, idle) > np.interp(samples, time, supply) / 2
+    wrong = int(np.sum(expected != seen))
+
+    levels = [drive[0] < threshold, *expected, drive[-1] < threshold]
+    wanted_edges = sum(a != b for a, b in zip(levels, levels[1:]))
+    idle_edges = len(crossings(time, idle - supply / 2, 0.0))
+    return wrong, max(0, idle_edges - wanted_edges)
+
+
+# reference start-up
+
+def settling(time, current, enable, supply, typical, band=0.05, tail=500e-9):
+    """Time from the last release of power-down to the current staying within band of its final value.
+
+    Returns None when the figure must not be given: the current was not at its final value before
+    power-down was asserted (the supply ramp alone did not start it), or the final current is below
+    half its typical value. enable is the PD pin, high in power-down.
+    """
+    final_window = time >= time[-1] - tail
+    final = float(np.mean(current[final_window]))
+    pd_edges = crossings(time, enable - supply / 2, 0.0)
+    rises = [t for t, sense in pd_edges if sense > 0]
+    falls = [t for t, sense in pd_edges if sense < 0]
+    if not rises or not falls or falls[-1] < rises[0]:
+        raise MeasureError("PD must be asserted once after the supply ramp and then released")
+    asserted, release = rises[0], falls[-1]
+    if final < 0.5 * typical:
+        return None, f"final current {final:.4g} A is below half the typical {typical:.4g} A"
+    before = (time >= asserted - tail) & (time < asserted)
+    if not np.any(before):
+        raise MeasureError("no samples before PD was asserted")
+    ramp_value = float(np.mean(current[before]))
+    if abs(ramp_value - final) > band * final:
+        return None, f"the supply ramp left the reference at {ramp_value:.4g} A against {final:.4g} A"
+    after = time >= release
+    outside = np.abs(current - final) > band * final
+    if not np.any(~after) or not outside[~after][-1]:
+        raise MeasureError("the reference was not off before power-down release, so the bench did not power it down")
+    index = int(np.nonzero(outside)[0][-1])
+    last = time[index]
+    if index + 1 < len(time):
+        # interpolate the crossing of the band edge between the last outside sample and the next
+        side = final * (1 + band * np.sign(current[index] - final))
+        t0, t1, v0, v1 = time[index], time[index + 1], current[index], current[index + 1]
+        if v1 != v0:
+            last = t0 + (side - v0) * (t1 - t0) / (v1 - v0)
+    return max(0.0, last - release), ""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    kinds = parser.add_subparsers(dest="kind", required=True)
+    pattern = kinds.add_parser("pattern")
+    pattern.add_argument("data")
+    pattern.add_argument("--rate", type=float, required=True)
+    pattern.add_argument("--bits", default=CAN_PATTERN)
+    startup = kinds.add_parser("startup")
+    startup.add_argument("data")
+    startup.add_argument("--typical", type=float, required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.kind == "pattern":
+            table = read_table(args.data, ["time", "drive", "idle", "supply"])
+            wrong, extra = pattern_errors(table["time"], table["drive"], table["idle"], table["supply"], args.rate, args.bits)
+            print(f"wrong_bits = {wrong}")
+            print(f"extra_edges = {extra}")
+            print(f"errors = {wrong + extra}")
+        else:
+            table = read_table(args.data, ["time", "iref", "pd", "supply"])
+            delay, why = settling(table["time"], table["iref"], table["pd"], table["supply"], args.typical)
+            if delay is None:
+                print(f"no start-up figure: {why}")
+            else:
+                print(f"start_ns = {delay * 1e9:.2f}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

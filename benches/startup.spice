@@ -1,0 +1,21 @@
+KIRD reference start-up: a 100 us supply ramp with PD low, then a PD pulse and its release
+.include ../spice/kird.spice
+.include rig.spice
+.include bus_drive.spice
+.param vdd=1.8 vref=1.2 vcm=2.5
+
+* The ramp has no fast edge, so only the start-up circuit can bring the reference up.
+vvdd vdd 0 pwl(0 0 100u {vdd})
+vpd pd_drive 0 pwl(0 0 120u 0 120.005u {vdd} 130u {vdd} 130.005u 0)
+vdrive drive 0 0
+
+.control
+save v(pd) v(vdd) IREF_PROBE
+tran 5n 136u 0 20n
+let iref = IREF_VECTOR
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt iref v(pd) supply
+.endc
+.end

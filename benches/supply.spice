@@ -1,0 +1,27 @@
+KIRD supply current: recessive bus, dominant bus and the CAN pattern at 1 Mbit/s
+.include ../spice/kird.spice
+.include rig.spice
+.include bus_drive.spice
+.include can_pattern.spice
+.param vdd=1.8 vref=1.2 vcm=2.5 rate=1e6 tstart=20u
+
+vvdd vdd 0 {vdd}
+vpd pd_drive 0 0
+
+* dominant from 10 to 20 us, then the pattern from 20 us (its bits from 22 us to 42 us)
+vdominant drive pattern pwl(0 0 10u 0 10.02u 2 20u 2 20.02u 0)
+
+.control
+save v(idle) i(vvdd)
+tran 2n 44u 0 10n
+meas tran recessive avg i(vvdd) from=4u to=10u
+meas tran dominant avg i(vvdd) from=14u to=20u
+meas tran pattern avg i(vvdd) from=22u to=44u
+let idd_ua = -recessive*1e6
+print idd_ua
+let idd_ua = -dominant*1e6
+print idd_ua
+let idd_ua = -pattern*1e6
+print idd_ua
+.endc
+.end

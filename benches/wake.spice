@@ -1,0 +1,29 @@
+KIRD wake-up: PD release onto a recessive bus, then onto a dominant bus
+.include ../spice/kird.spice
+.include rig.spice
+.include bus_drive.spice
+.param vdd=1.8 vref=1.2 vcm=2.5
+
+vvdd vdd 0 {vdd}
+
+* powered down to 5 us, awake to 15 us, down again to 20 us while the bus turns dominant at 17 us
+vpd pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 15u 0 15.005u {vdd} 20u {vdd} 20.005u 0)
+vdrive drive 0 pwl(0 0 17u 0 17.02u 2)
+
+.control
+save v(idle) v(pd) v(vdd)
+tran 1n 30u 0 5n
+let half = v(vdd)[0]/2
+meas tran wake trig v(pd) val=$&half fall=1 targ v(idle) val=$&half rise=1
+let wake_ns = wake*1e9
+print wake_ns
+
+* IDLE while powered down, and through the wake-up onto the dominant bus
+meas tran asleep max v(idle) from=0 to=5u
+meas tran dominant max v(idle) from=15.1u to=30u
+let idle_low_pct = asleep/v(vdd)[0]*100
+print idle_low_pct
+let idle_low_pct = dominant/v(vdd)[0]*100
+print idle_low_pct
+.endc
+.end

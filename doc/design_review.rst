@@ -1,0 +1,103 @@
+Design review of the KIRD plan
+==============================
+
+The plan was read by reviewers who had no part in it and who had only the
+requirements and the plan. Each finding below comes with a case that fails,
+worked by hand from the kit's model files. The plan was fixed for every one of
+them before design work began, and no limit of the specification was eased. A
+second reading of the plan added case 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With standard pfet_01v8 devices as the VREF switch and the vhys pull-up,
+       1.2 V of gate drive leaves them below threshold at ss and -40 C. vref_sw
+       sags to about 0.7 V, the falling trip drops to about 0.37 V and the
+       hysteresis shrinks to about 40 mV.
+     - blocks trip and hysteresis rows
+     - Both switches are pfet_01v8_lvt with the n-well on the source, and the
+       VREF switch stays under 1 kOhm (under 2 mV of drop). The model reads
+       vref_sw from simulation.
+     - rise_trip, fall_trip and hysteresis at ss_cold; one trip run at ss,
+       -40 C, 1.98 V, res low outside CI
+   * - 2
+     - A standard PMOS input pair needs its source at 0.60 + 1.17 V at ss and
+       -40 C, above vdda. The lvt pair that replaces it matches worse, so
+       1.5 mV of offset sigma at the taps would need 105 um^2 a device and a
+       tap time constant of 20 to 25 ns.
+     - erodes the delay margin
+     - An lvt pair of about 60 um^2 a device (2 mV sigma at the taps, 11 mV at
+       the bus), with a 15 ns tap time constant in the delay budget.
+     - trip rows over mismatch; delay rows at ss_cold
+   * - 3
+     - With an attenuation of 0.131 and Rb a single unit, Rb holds 79% of the
+       tap conductance, so 3.4 V of common mode turns into 9 to 10 mV sigma at
+       the bus, and the preamplifier's drains must sit below 0.36 V at ff, 125 C.
+     - erodes margin
+     - Attenuation 0.178 with Rb as two parallel strings of three units. The
+       resistor term falls to 5.5 mV sigma and the total to 13 mV sigma.
+     - trip rows at 3.0 V common mode over mismatch; noise rows
+   * - 4
+     - kird_ctrl has no register, so the flow finds no timed path and its clock
+       tree step stops. The flow rows print nothing and fail.
+     - blocks the flow rows
+     - A virtual clock with input and output delays that leave the logic its
+       5 ns, and no clock tree synthesis.
+     - flow rows (flow not built yet, on the pending list)
+   * - 5
+     - The wake timer's extremes sit at supply crossings. With a
+       strong-inversion reference the charging current spreads 3.4 : 1 and the
+       wake-up reaches 5.5 us or more at ss and -40 C.
+     - blocks wakeup
+     - The reference runs its source device in weak inversion, so the timer
+       current follows UT/R. The wake rows run at both supply ends at every
+       corner.
+     - wakeup and idle_low at vdd = 1.62 and 1.98 V
+   * - 6
+     - The planted fault "one unit short in Ri1" moves the trips to 0.720 and
+       0.820 V, still inside every limit, so the fault is never caught.
+     - blocks sign-off
+     - The circuit fault that moves the model is one extra Rt unit on the CANL
+       side, which moves both trips by about 0.4 V at 3 V of common mode.
+     - the fault entry and the trip rows (fault not built yet)
+   * - 7
+     - A working reference settles before VDD reaches 95% of its ramp, so a
+       time measured from 95% is negative, and a dead reference reads 0 ns.
+     - blocks bias_start and its fault
+     - The figure runs from power-down release, after the ramp. No figure is
+       printed when the ramp did not start the reference or the final current
+       is below half its typical value.
+     - bias_start; tests/test_measure.py
+   * - 8
+     - The rows imply about 224 runs, nine of them long patterns, plus a fault
+       that repeats the trip runs: about 150 minutes on two cores against the
+       120 minute limit of CI.
+     - blocks CI on two cores
+     - Trip runs are dc sweeps, pattern runs bound their time step by the bus
+       edges, and CI is held to 20 minutes on eight cores and prints its time.
+     - the time printed by .ci/run
+   * - 9
+     - ff_hot pairs 125 C with res low, but the attenuator's noise is highest at
+       res high and 125 C, so the noise rows would be judged where they are
+       easiest.
+     - minor
+     - The noise rows run at both ends of the temperature range at every corner.
+     - noise and noise_stretch
+   * - 10
+     - A start-up bench that holds PD high during the 100 us VDD ramp powers
+       the reference first by the fast step at PD release, which can start a
+       beta-multiplier through its gate capacitances. A weak or missing start-up
+       device then passes, although in use VDD ramps with PD low and the
+       reference can stay at zero current, with IDLE low for good.
+     - blocks bias_start and its fault
+     - The bench ramps VDD over 100 us with PD low and requires the reference
+       current to reach its final value first. It then asserts PD, releases it
+       and measures the start-up time from the release.
+     - bias_start (benches/startup.spice)

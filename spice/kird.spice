@@ -1,0 +1,36 @@
+* KIRD, CAN bus idle detector: top level
+
+.include ../build/ctrl/kird_ctrl.spice
+
+.subckt kird CANH CANL VREF PD IDLE VDD VSS
+
+* analog chain
+xatt CANH CANL vref_sw vhys taph tapl VSS kird_att
+xpre vdda VSS vbp taph tapl outp outn kird_pre
+xdec vdda VSS vref_sw vbp vbn en en_n outp outn vhys idle_raw kird_dec
+
+* bias and power
+xbias vdda VSS vbp vbn kird_bias
+xpwr VDD vdda VSS VREF vref_sw vbp en en_n done kird_pwr
+
+* power-down gating
+xctrl PD done idle_raw en en_n IDLE VDD VSS kird_ctrl
+
+* Wire loads between blocks, estimated at 0.1 fF/um of metal 1 or 2 over field
+* on a floorplan of about 300 um x 200 um. They are plain capacitors because the
+* kit has no wire device; the extracted layout replaces them block by block.
+cw_taph taph VSS 10f
+cw_tapl tapl VSS 10f
+cw_outp outp VSS 5f
+cw_outn outn VSS 5f
+cw_vhys vhys VSS 15f
+cw_vref_sw vref_sw VSS 20f
+cw_vbp vbp VSS 30f
+cw_vbn vbn VSS 10f
+cw_idle_raw idle_raw VSS 10f
+cw_done done VSS 10f
+cw_en en VSS 20f
+cw_en_n en_n VSS 20f
+cw_vdda vdda VSS 40f
+
+.ends kird
