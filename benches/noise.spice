@@ -5,18 +5,21 @@ KIRD noise: bus-referred differential noise at the balance point
 .param vdd=1.8 vref=1.2 vcm=2.5
 
 vvdd vdd 0 {vdd}
-vdrive drive 0 dc 0 ac 1
+vdrive drive 0 dc 1.2 ac 1 pwl(0 1.2 450u 0.3)
 vpd pd_drive 0 0
 
 * KLU gives wrong .noise results
 .options sparse
 
 .control
-* The falling trip, where IDLE is low and vhys at ground, is the balance point of the preamplifier.
-dc vdrive 1.2 0 -0.5m
-let level = v(idle)/v(vdd)
-meas dc balance when level=0.5 rise=1
+* The falling trip, where IDLE is low and vhys is at ground, is the balance point of the
+* preamplifier. It is found on a slow ramp, since a .dc sweep loses the latch state.
+save v(idle) v(vdd) v(drive)
+tran 20n 450u 0 100n
+let half = v(vdd)[0]/2
+meas tran balance find v(drive) when v(idle)=$&half rise=1
 alter vdrive dc=$&balance
+delete all
 
 noise v(xkird.outp, xkird.outn) vdrive dec 20 10 1meg
 setplot noise2

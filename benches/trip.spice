@@ -1,27 +1,24 @@
-KIRD trip points: forward and reverse dc sweeps of the bus differential
+KIRD trip points: slow forward and reverse ramps of the bus differential
 .include ../spice/kird.spice
 .include rig.spice
 .include bus_drive.spice
 .param vdd=1.8 vref=1.2 vcm=2.5
 
-vdrive drive 0 0
+* The ramps run at 2 mV/us, slow enough to be a dc sweep to within 0.2 mV. A .dc sweep would be
+* shorter, but ngspice restarts each of its points from scratch and so loses the latch state.
+vdrive drive 0 pwl(0 0.3 450u 1.2 900u 0.3)
 vvdd vdd 0 {vdd}
 vpd pd_drive 0 0
 
 .control
-save v(idle) v(vdd)
+save v(idle) v(vdd) v(drive)
+tran 20n 900u 0 100n
+let half = v(vdd)[0]/2
 
-* rising trip: IDLE releases on the way up
-dc vdrive 0 1.2 0.5m
-let level = v(idle)/v(vdd)
-meas dc rise_v when level=0.5 fall=1
-set rise = "$&rise_v"
-
-* falling trip: IDLE asserts on the way down
-dc vdrive 1.2 0 -0.5m
-let level = v(idle)/v(vdd)
-meas dc fall_v when level=0.5 rise=1
-let hyst_mv = ($rise - fall_v)*1000
+* rising trip: IDLE releases on the way up; falling trip: IDLE asserts on the way down
+meas tran rise_v find v(drive) when v(idle)=$&half fall=1
+meas tran fall_v find v(drive) when v(idle)=$&half rise=1
+let hyst_mv = (rise_v - fall_v)*1000
 print hyst_mv
 .endc
 .end
