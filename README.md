@@ -1,0 +1,67 @@
+# KIRD, a CAN bus idle detector for SKY130
+
+KIRD is a SKY130 hard macro that raises IDLE while a CAN bus is recessive, so that a bus-powered sensor node can harvest energy from the bus only while the bus is idle. IDLE asserts when the bus differential falls below the falling trip and releases when it rises above the rising trip. Both trips are ratios of identical res_high_po units times a 1.2 V reference, so the window needs no trim and does not move with device currents, temperature or the absolute resistor value. The macro draws about 9 uA from a 1.62 to 1.98 V supply and runs from -40 to 125 C.
+
+```
+             Rt      taph
+ CANH ──────/\/\──┬─────────────► inp ┐
+                  ├── Rb ── vss        │
+                  ├── Ri1 ─ vss      kird_pre ──► kird_dec ── idle_raw ──► kird_ctrl ──► IDLE
+                  └── Ri2 ─ vss        │              │                     ▲     ▲
+             Rt      tapl              │              │ vhys                │     └── PD
+ CANL ──────/\/\──┬─────────────► inn ┘              │                     │
+                  ├── Rb ── vss                       │                    done
+                  ├── Ri1 ─ vref_sw                   │                     │
+                  └── Ri2 ─ vhys ◄────────────────────┘                     │
+ VREF ──► kird_pwr: VREF switch (vref_sw), header vdd → vdda, wake timer ───┘
+          kird_bias: beta-multiplier → vbp, vbn for kird_pre, kird_dec and the timer
+```
+
+The attenuator brings both lines down by 0.178 and adds the trip offset as a current from vref_sw through Ri1. The decision stage moves Ri2 between vref_sw and ground, so the hysteresis is a resistor ratio too. With Rt = 6, Ri1 = 11 and Ri2 = 72 units of about 25 kOhm, the falling trip is Vref Rt/Ri1 = 0.655 V and the rising trip adds Vref Rt/Ri2 = 0.100 V.
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CANH, CANL | input | CAN bus lines, 1.0 to 4.0 V, 5 V tolerant, at least 100 kOhm each |
+| VREF | input | 1.2 V reference, about 3 uA while active |
+| PD | input | power-down, active high, on VDD |
+| IDLE | output | high while the bus is recessive; low while powered down and during wake-up |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+## Getting started
+
+Two commands set up a fresh machine. The first builds the leaf netlists and the control logic, and runs the 20-bit CAN pattern at the typical corner at both data rates and every common mode, printing its bit errors:
+
+    make demo
+
+The second runs the unit tests and then the whole sign-off on every configuration in signoff/:
+
+    make test
+
+CI runs `.ci/run`, which installs what the project uses and then runs `make test`.
+
+## Tools
+
+The project needs ngspice, xschem, Yosys and the SKY130 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/kird.toml` builds nothing itself: it runs the project's benches at the typical, slow-cold and fast-hot corners, with a fixed-seed mismatch run for the trip rows, and holds each figure to the specification's limits in signoff/kird.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics: kird_att, kird_bias, kird_pre, kird_dec, kird_pwr |
+| spice/kird.spice | top level, with estimated wire loads between the blocks |
+| rtl/ | kird_ctrl, the power-down gating, in SystemVerilog |
+| scripts/ | synthesis of kird_ctrl with Yosys, and its conversion to SPICE |
+| benches/ | ngspice testbenches and benches/measure.py for the pattern and start-up figures |
+| signoff/ | sign-off configuration, the locked limits and the list of open items |
+| doc/ | design review table and design notes |
+| tests/ | unit tests of the measurement and netlist scripts |
+
+## Design documents
+
+doc/design_review.rst holds the findings of the plan's review and the row or run that covers each one. doc/design_notes.md records each design failure met on the way, with its cause and fix.
