@@ -74,7 +74,7 @@ second reading of the plan added case 10.
      - The figure runs from power-down release, after the ramp. No figure is
        printed when the ramp did not start the reference or the final current
        is below half its typical value.
-     - bias_start; tests/test_measure.py
+     - bias_start; the fault startup_tied_off; tests/test_measure.py
    * - 8
      - The rows imply about 224 runs, nine of them long patterns, plus a fault
        that repeats the trip runs: about 150 minutes on two cores against the
@@ -100,4 +100,4 @@ second reading of the plan added case 10.
      - The bench ramps VDD over 100 us with PD low and requires the reference
        current to reach its final value first. It then asserts PD, releases it
        and measures the start-up time from the release.
-     - bias_start (benches/startup.spice)
+     - bias_start (benches/startup.spice) and the fault startup_tied_off

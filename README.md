@@ -21,7 +21,34 @@ The attenuator brings both lines down by 0.178 and adds the trip offset as a cur
 
 ## Results
 
-RESULTS_TABLE
+The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md), on the schematic netlists of every block: no block is drawn yet, so no figure comes from an extracted layout. Each row is judged at tt, ss_cold (ss, res high, 1.62 V, -40 C) and ff_hot (ff, res low, 1.98 V, 125 C) unless it names fewer corners, and the trip rows over 30 fixed-seed mismatch samples at both ends of the common-mode range. The model, the logic bench and the flow are not built yet and are on the list of open items.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Rising trip (IDLE releases), mean ± 3σ of 30 samples | ≥ 0.6 and ≤ 0.9 V | 0.78908 V | ss_cold vcm=3.0 | met (schematic) |
+| Falling trip (IDLE asserts), mean ± 3σ of 30 samples | ≥ 0.5 and ≤ 0.8 V | 0.6146 V | ss_cold vcm=2.0 | met (schematic) |
+| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 96.139 mV | ss_cold vcm=3.0 | met (schematic) |
+| Bus-referred noise, 10 Hz to 1 MHz | ≤ 500 uV | 293.22 uV | ss_cold temp=125 | met (schematic) |
+| Bus-referred noise (stretch) | ≤ 300 uV | 293.22 uV | ss_cold temp=125 | met (schematic), stretch |
+| Delay, 0 to 2 V step to IDLE release | ≤ 150 ns | 52.055 ns | ss_cold vcm=3.0 | met (schematic) |
+| Delay, 2 to 0 V step to IDLE assertion | ≤ 150 ns | 68.314 ns | ss_cold vcm=3.0 | met (schematic) |
+| Active supply current | ≤ 40 uA | 9.4243 uA | tt | met (schematic) |
+| Power-down supply current | ≤ 1000 nA | 8.5527 nA | ff_hot | met (schematic) |
+| Power-down supply current (stretch) | ≤ 200 nA | 8.5527 nA | ff_hot | met (schematic), stretch |
+| Wake-up to a valid IDLE | ≤ 5000 ns | 3275.7 ns | ss_cold vdd=1.98 | met (schematic) |
+| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0045218 % | tt vdd=1.98 | met (schematic) |
+| Reference start-up from PD release | ≤ 2000 ns | 1218.4 ns | ss_cold | met (schematic) |
+| Input resistance of each line | ≥ 100 kOhm | 153.22 kOhm | ff_hot temp=-40 | met (schematic) |
+| Tap voltage with both lines at 5 V | ≤ 1.62 V | 1.022 V | ss_cold | met (schematic) |
+| CAN pattern errors, typical corner | ≤ 0 | 0 | tt 83.33 kbit/s vcm=2.0 | met (schematic) |
+| CAN pattern errors, every corner | ≤ 0 | 0 | tt 83.33 kbit/s vcm=2.0 | met (schematic) |
+| Model against transistors, rising trip | ≤ 20 mV | not measured |  | open: not built yet |
+| False-toggle rate (model, stretch) | printed only, 1/s | not measured |  | open: not built yet, stretch |
+| Logic bench failures | ≤ 0 | not measured |  | open: not built yet |
+| Unknown outputs after reset | ≤ 0 | not measured |  | open: not built yet |
+| Flow setup slack | ≥ 0 ns | not measured |  | open: not built yet |
+| Flow hold slack | ≥ 0 ns | not measured |  | open: not built yet |
+| Flow violations | ≤ 0 | not measured |  | open: not built yet |
 
 ## Pins
 

@@ -53,3 +53,7 @@ The timer's charging current follows UT/R and varies 2.1 : 1 over corners, the M
 ## Control logic: en_n left as a wire
 
 ABC turned en_n = pd into an assign, which would leave en_n undriven by any cell and put two ports on one SPICE node. The synthesis script inserts a sky130_fd_sc_hd__buf_4 on en_n (it drives the header gate), and the SPICE generator refuses an assign between two ports.
+
+## Start-up fault: the hot corner starts by itself
+
+With the start-up device's gate tied to vss (the planted fault startup_tied_off), the whole macro still started its reference on the slow supply ramp at ff and 125 C, where junction leakage into the loop is large enough to lift it out of the zero state. At tt and at ss, -40 C the reference stayed dead and bias_start printed no figure, so the fault is caught there (run `signoff run signoff/kird.toml`, check faults). The self-start at the hot corner does no harm to the design, but it means the start-up circuit is only exercised at the cooler corners.
