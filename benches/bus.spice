@@ -24,12 +24,14 @@ dc vcanl 2 3 1
 let rin_kohm = (v(canl)[1] - v(canl)[0])/(i(vcanl)[0] - i(vcanl)[1])/1e3
 print rin_kohm
 
-* both lines at 5 V
+* both lines at 5 V; a let that fails leaves the old vector, so clear it first
 alter vcanh dc=5
 alter vcanl dc=5
 op
+unlet tap_max_v
 let tap_max_v = v(xkird.taph)
 print tap_max_v
+unlet tap_max_v
 let tap_max_v = v(xkird.tapl)
 print tap_max_v
 
@@ -46,8 +48,10 @@ print rin_kohm
 alter vcanh dc=5
 alter vcanl dc=5
 op
+unlet tap_max_v
 let tap_max_v = v(xkird.taph)
 print tap_max_v
+unlet tap_max_v
 let tap_max_v = v(xkird.tapl)
 print tap_max_v
 .endc

@@ -12,8 +12,8 @@ vpd pd_drive 0 0
 save v(idle) v(vdd) v(drive)
 tran 1n 8u 0 2n
 let half = v(vdd)[0]/2
-meas tran dominant trig v(drive) val=1 rise=1 targ v(idle) val=$&half fall=1
-meas tran recessive trig v(drive) val=1 fall=1 targ v(idle) val=$&half rise=1
+meas tran dominant trig v(drive) val=1 rise=1 targ v(idle) val=$&half fall=1 td=2u
+meas tran recessive trig v(drive) val=1 fall=1 targ v(idle) val=$&half rise=1 td=5u
 let dom_ns = dominant*1e9
 let rec_ns = recessive*1e9
 print dom_ns rec_ns

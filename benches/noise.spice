@@ -17,13 +17,17 @@ vpd pd_drive 0 0
 save v(idle) v(vdd) v(drive)
 tran 20n 450u 0 100n
 let half = v(vdd)[0]/2
+let balance = -1
 meas tran balance find v(drive) when v(idle)=$&half rise=1
-alter vdrive dc=$&balance
-delete all
 
-noise v(xkird.outp, xkird.outn) vdrive dec 20 10 1meg
-setplot noise2
-let noise_uv = inoise_total*1e6
-print noise_uv
+* with no balance point the noise would be taken at the ramp's start
+if balance > 0
+  alter vdrive dc=$&balance
+  delete all
+  noise v(xkird.outp, xkird.outn) vdrive dec 20 10 1meg
+  setplot noise2
+  let noise_uv = inoise_total*1e6
+  print noise_uv
+end
 .endc
 .end

@@ -14,14 +14,18 @@ vdominant drive pattern pwl(0 0 10u 0 10.02u 2 20u 2 20.02u 0)
 .control
 save v(idle) i(vvdd)
 tran 2n 44u 0 10n
-meas tran recessive avg i(vvdd) from=4u to=10u
-meas tran dominant avg i(vvdd) from=14u to=20u
+meas tran recessive avg i(vvdd) from=4u to=9.9u
+meas tran dominant avg i(vvdd) from=14u to=19.9u
 meas tran pattern avg i(vvdd) from=22u to=44u
-let idd_ua = -recessive*1e6
-print idd_ua
-let idd_ua = -dominant*1e6
-print idd_ua
-let idd_ua = -pattern*1e6
-print idd_ua
+
+* avg reads whatever part of its window a cut-short run has, so print only after a whole run
+if time[length(time) - 1] > 43.99e-6
+  let idd_ua = -recessive*1e6
+  print idd_ua
+  let idd_ua = -dominant*1e6
+  print idd_ua
+  let idd_ua = -pattern*1e6
+  print idd_ua
+end
 .endc
 .end

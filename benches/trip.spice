@@ -4,8 +4,9 @@ KIRD trip points: slow forward and reverse ramps of the bus differential
 .include bus_drive.spice
 .param vdd=1.8 vref=1.2 vcm=2.5
 
-* The ramps run at 2 mV/us, slow enough to be a dc sweep to within 0.2 mV. A .dc sweep would be
-* shorter, but ngspice restarts each of its points from scratch and so loses the latch state.
+* Slow ramps stand in for a .dc sweep, which ngspice restarts from scratch at each point, so that
+* the latch state is lost. At 2 mV/us each trip reads within 1 mV of a ramp four times slower,
+* late in the direction of the ramp.
 vdrive drive 0 pwl(0 0.3 450u 1.2 900u 0.3)
 vvdd vdd 0 {vdd}
 vpd pd_drive 0 0

@@ -14,16 +14,18 @@ vdrive drive 0 pwl(0 0 17u 0 17.02u 2)
 save v(idle) v(pd) v(vdd)
 tran 1n 30u 0 5n
 let half = v(vdd)[0]/2
-meas tran wake trig v(pd) val=$&half fall=1 targ v(idle) val=$&half rise=1
+meas tran wake trig v(pd) val=$&half fall=1 targ v(idle) val=$&half rise=1 td=5u
 let wake_ns = wake*1e9
 print wake_ns
 
 * IDLE while powered down, and through the wake-up onto the dominant bus
 meas tran asleep max v(idle) from=0 to=5u
 meas tran dominant max v(idle) from=15.1u to=30u
-let idle_low_pct = asleep/v(vdd)[0]*100
-print idle_low_pct
-let idle_low_pct = dominant/v(vdd)[0]*100
-print idle_low_pct
+if time[length(time) - 1] > 29.99e-6
+  let idle_low_pct = asleep/v(vdd)[0]*100
+  print idle_low_pct
+  let idle_low_pct = dominant/v(vdd)[0]*100
+  print idle_low_pct
+end
 .endc
 .end

@@ -1,0 +1,311 @@
+"""Known-answer tests of the measurements in benches/*.spice, run on the stand-in in tests/cases."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from typing import NamedTuple
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK / "sky130A/libs.tech/combined/sky130.lib.spice"
+CELLS = PDK / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+STANDIN = (ROOT / "tests/cases/kird_standin.spice").read_text()
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+# stand-in variants
+
+def replace_line(text, start, new):
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(start)]
+    assert len(found) == 1, f"no single line starting with {start!r} in the stand-in"
+    lines[found[0]:found[0] + 1] = [] if new is None else [new]
+    return "\n".join(lines) + "\n"
+
+
+def drop_lines(text, *starts):
+    for start in starts:
+        text = replace_line(text, start, None)
+    return text
+
+
+def insert_before_ends(text, line):
+    assert ".ends kird" in text
+    return text.replace(".ends kird", f"{line}\n.ends kird")
+
+
+# IDLE held at ground, so the decision never reaches the pin
+STUCK = replace_line(STANDIN, "bidle ", "bidle IDLE VSS V = 0")
+
+# the CANL half of the attenuator left out: the line is open while powered and its tap is gone
+CANL_OPEN = drop_lines(STANDIN, "rtl ", "rbl ").replace("5*V(tapl)", "0")
+
+# An expression that overflows at 25 us makes ngspice give up the transient there.
+CUT = insert_before_ends(STANDIN, "babort abort VSS V = time > 25u ? 1e300*1e300 : 0")
+
+CASES = {
+    "trip": ("trip", STANDIN),
+    "trip_stuck": ("trip", STUCK),
+    "delay": ("delay", STANDIN),
+    "delay_stuck": ("delay", STUCK),
+    "noise": ("noise", STANDIN),
+    "noise_stuck": ("noise", STUCK),
+    "supply": ("supply", STANDIN),
+    "supply_cut": ("supply", CUT),
+    "powerdown": ("powerdown", STANDIN),
+    "powerdown_cut": ("powerdown", CUT),
+    "wake": ("wake", STANDIN),
+    "wake_stuck": ("wake", STUCK),
+    "bus": ("bus", STANDIN),
+    "bus_canl_open": ("bus", CANL_OPEN),
+}
+
+
+# running a bench
+
+class Run(NamedTuple):
+    figures: dict
+    failed: set
+    log: str
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+FAILED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!")
+
+
+def deck(bench, standin):
+    """The bench with the kit's models, the standard cells and the stand-in in place of the macro."""
+    lines = []
+    for line in (BENCHES / f"{bench}.spice").read_text().splitlines():
+        if line.strip() == ".include ../spice/kird.spice":
+            lines += [f".lib {MODELS} tt", f".include {CELLS}", f".include {standin}", ".temp 27"]
+        elif line.startswith(".include "):
+            lines.append(f".include {BENCHES / line.split()[1]}")
+        else:
+            lines.append(line)
+    assert f".include {standin}" in lines, f"{bench}.spice does not include ../spice/kird.spice"
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, bench, standin_text):
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    standin = folder / "kird_standin.spice"
+    standin.write_text(standin_text)
+    (folder / f"{bench}.spice").write_text(deck(bench, standin))
+    result = subprocess.run(["ngspice", "-b", f"{bench}.spice"], cwd=folder, capture_output=True, text=True,
+                            timeout=300, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    log = result.stdout + result.stderr
+    (folder / f"{bench}.log").write_text(log)
+    figures, failed = {}, set()
+    for line in result.stdout.splitlines():
+        if match := FIGURE.match(line):
+            figures.setdefault(match[1], []).append(float(match[2]))
+        elif match := FAILED.match(line):
+            failed.add(match[1])
+    return Run(figures, failed, log)
+
+
+class Runs:
+    """ngspice runs, two at a time, started as soon as the selected tests are known."""
+
+    def __init__(self, folder, keys):
+        self.folder = folder
+        self.pool = ThreadPoolExecutor(max_workers=2)
+        self.futures = {}
+        for key in keys:
+            self.start(key)
+
+    def start(self, key):
+        if key not in self.futures:
+            self.futures[key] = self.pool.submit(simulate, self.folder / key, *CASES[key])
+        return self.futures[key]
+
+    def result(self, key):
+        return self.start(key).result()
+
+    def close(self):
+        self.pool.shutdown(cancel_futures=True)
+
+
+@pytest.fixture(scope="module")
+def runs(request, tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert MODELS.is_file() and CELLS.is_file(), f"kit files not found under {PDK}"
+    tests = [item for item in request.session.items if getattr(item, "module", None) is request.module]
+    wanted = [key for key in CASES if any(key in item.fixturenames for item in tests)]
+    started = Runs(tmp_path_factory.mktemp("benches"), wanted)
+    yield started
+    started.close()
+
+
+def bench_run(key):
+    return pytest.fixture(lambda runs: runs.result(key), scope="module", name=key)
+
+
+trip = bench_run("trip")
+trip_stuck = bench_run("trip_stuck")
+delay = bench_run("delay")
+delay_stuck = bench_run("delay_stuck")
+noise = bench_run("noise")
+noise_stuck = bench_run("noise_stuck")
+supply = bench_run("supply")
+supply_cut = bench_run("supply_cut")
+powerdown = bench_run("powerdown")
+powerdown_cut = bench_run("powerdown_cut")
+wake = bench_run("wake")
+wake_stuck = bench_run("wake_stuck")
+bus = bench_run("bus")
+bus_canl_open = bench_run("bus_canl_open")
+
+
+def assert_clean(run):
+    assert not run.failed, f"failed measures: {run.failed}"
+    assert "Error" not in run.log, run.log[-2000:]
+
+
+def aborted(run):
+    return "simulation(s) aborted" in run.log
+
+
+# known answers
+
+VREF = 1.2
+RISE_TRIP = 0.625 * VREF
+FALL_TRIP = 0.5 * VREF
+
+# Each line sees 200 kOhm through the bench's 60 ohm, so the pins carry this share of the drive.
+AT_PINS = 200e3 / (200e3 + 60)
+
+
+# trip
+
+def test_trip(trip):
+    assert_clean(trip)
+    # IDLE moves 100 ns after the decision, by which time the 2 mV/us ramp has gone 0.2 mV further
+    rise = RISE_TRIP / AT_PINS + 0.2e-3  # 0.750425 V
+    fall = FALL_TRIP / AT_PINS - 0.2e-3  # 0.599980 V
+    assert trip.figures["rise_v"] == pytest.approx([rise], rel=1e-4)
+    assert trip.figures["fall_v"] == pytest.approx([fall], rel=1e-4)
+    assert trip.figures["hyst_mv"] == pytest.approx([(rise - fall) * 1e3], rel=1e-4)  # 150.445 mV
+
+
+def test_trip_without_switching(trip_stuck):
+    assert {"rise_v", "fall_v"} <= trip_stuck.failed
+    assert not {"rise_v", "fall_v", "hyst_mv"} & set(trip_stuck.figures)
+
+
+# delay
+
+def test_delay(delay):
+    assert_clean(delay)
+    # The drive's 20 ns edge moves 0.1 V/ns and the trigger is at 1 V, 10 ns into it. The decision
+    # crosses when the pins reach the trip, and the line adds 100 ns.
+    dominant = 100 + RISE_TRIP / AT_PINS / 0.1 - 10  # 97.50225 ns
+    recessive = 100 + (2 - FALL_TRIP / AT_PINS) / 0.1 - 10  # 103.9982 ns
+    assert delay.figures["dom_ns"] == pytest.approx([dominant], rel=1e-4)
+    assert delay.figures["rec_ns"] == pytest.approx([recessive], rel=1e-4)
+
+
+def test_delay_without_switching(delay_stuck):
+    assert {"dominant", "recessive"} <= delay_stuck.failed
+    assert not {"dom_ns", "rec_ns"} & set(delay_stuck.figures)
+
+
+# noise
+
+def test_noise(noise):
+    assert_clean(noise)
+    assert noise.figures["balance"] == pytest.approx([FALL_TRIP / AT_PINS - 0.2e-3], rel=1e-4)
+
+    # Each tap sees its top resistor and the bench's 60 ohm in parallel with its bottom resistor.
+    # The preamplifier takes 4 taph - 5 tapl, which is the pin differential again, with a gain of 10,
+    # and adds the noise of its two 100 kOhm outputs. Referred to the drive, the spectrum is flat.
+    high = (150e3 + 60) * 50e3 / (200e3 + 60)
+    low = (160e3 + 60) * 40e3 / (200e3 + 60)
+    resistance = (16 * high + 25 * low + 2 * 100e3 / 10**2) / AT_PINS**2
+    four_k_t = 4 * 1.380649e-23 * (27 + 273.15)
+    expected = math.sqrt(four_k_t * resistance * (1e6 - 10)) * 1e6  # 152.497 uV
+    assert noise.figures["noise_uv"] == pytest.approx([expected], rel=1e-4)
+
+
+def test_noise_without_switching(noise_stuck):
+    # With no balance point the bench still runs .noise at the deck's 1.2 V and prints a figure;
+    # only the failed measure marks the run as void.
+    assert "balance" in noise_stuck.failed
+    assert "balance" not in noise_stuck.figures
+
+
+# supply
+
+def test_supply(supply):
+    assert_clean(supply)
+    dominant = 10 + 5 * 2 * AT_PINS  # 19.997 uA
+    # 10 of the 22 bit times from 22 to 44 us are dominant. Each edge is a straight 20 ns ramp and
+    # every rising edge has its falling one, so the ramps add up to whole bits.
+    pattern = 10 + (dominant - 10) * 10 / 22  # 14.54409 uA
+    assert supply.figures["idd_ua"] == pytest.approx([10, dominant, pattern], rel=1e-4)
+
+
+def test_supply_run_cut_short_prints_no_figure(supply_cut):
+    assert aborted(supply_cut)
+    assert "idd_ua" not in supply_cut.figures
+
+
+# power-down
+
+def test_powerdown(powerdown):
+    assert_clean(powerdown)
+    # 100 nA plus 200 nA once the decision is dominant, which the 2 V drive takes well past the trip
+    assert powerdown.figures["ipd_na"] == pytest.approx([100, 300], rel=1e-4)
+
+
+def test_powerdown_run_cut_short_prints_no_figure(powerdown_cut):
+    assert aborted(powerdown_cut)
+    assert "ipd_na" not in powerdown_cut.figures
+
+
+# wake-up
+
+def test_wake(wake):
+    assert_clean(wake)
+    # IDLE is VDD times a 2.5 us late copy of the PD release, so it crosses VDD/2 exactly that much later
+    assert wake.figures["wake_ns"] == pytest.approx([2500], rel=1e-4)
+    # the floor of IDLE while asleep, 2% on the recessive bus and 6% once it is dominant
+    assert wake.figures["idle_low_pct"] == pytest.approx([2, 6], rel=1e-4)
+
+
+def test_wake_without_switching(wake_stuck):
+    assert "wake" in wake_stuck.failed
+    assert "wake_ns" not in wake_stuck.figures
+
+
+# bus interface
+
+def tap(line_kohm, share):
+    return 5 * line_kohm / (line_kohm + 0.06) * share
+
+
+def test_bus(bus):
+    assert_clean(bus)
+    # powered down, 300 kOhm and 600 kOhm join the lines' 200 kOhm
+    assert bus.figures["rin_kohm"] == pytest.approx([200, 200, 120, 150], rel=1e-4)
+    # the bench's 60 ohm ahead of each line, then the taps at 1/4 and 1/5
+    taps = [tap(200, 1 / 4), tap(200, 1 / 5), tap(120, 1 / 4), tap(150, 1 / 5)]  # 1.249625 V, 0.999700 V, ...
+    assert bus.figures["tap_max_v"] == pytest.approx(taps, rel=1e-4)
+
+
+def test_bus_open_line_prints_no_resistance(bus_canl_open):
+    # CANL is open while powered, and has only the 600 kOhm load while powered down
+    assert bus_canl_open.figures["rin_kohm"] == pytest.approx([200, 120, 600], rel=1e-4)
+
+
+def test_bus_missing_tap_prints_no_figure(bus_canl_open):
+    assert bus_canl_open.figures["tap_max_v"] == pytest.approx([tap(200, 1 / 4), tap(120, 1 / 4)], rel=1e-4)

@@ -87,7 +87,7 @@ The project needs ngspice, xschem, Yosys and the SKY130 PDK under PDK_ROOT, Pyth
 | benches/ | ngspice testbenches and benches/measure.py for the pattern and start-up figures |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | doc/ | design review table and design notes |
-| tests/ | unit tests of the measurement and netlist scripts |
+| tests/ | known-answer tests of the benches' measurements on a stand-in macro, and tests of the measurement and netlist scripts; tests/faults/ holds the planted faults |
 
 ## Design documents
 

@@ -4,7 +4,7 @@ Each entry is a failure met while designing KIRD, with its cause and the fix tha
 
 ## Trip bench: a .dc sweep loses the hysteresis
 
-A forward and a reverse .dc sweep of the bus differential over the whole chain gave the same rising and falling trip (0.653 V), so the hysteresis read zero. With ngspice 45 and the kit's models the Newton step from the previous sweep point fails at nearly every point (370 of 402). ngspice then solves that point again from scratch with gmin stepping, and the decision stage's latch state is lost. A small case shows it: a current-fed pfet_01v8 diode, one pfet_01v8 mirror and a pfet_01v8_lvt with its drain into 200 kOhm. Tighter or looser tolerances, more iterations, KLU or Sparse, rshunt, gmin, pivtol and the compatibility mode all failed to fix it. The trip bench therefore drives the bus with slow ramps (2 mV/us up, then down), which behave as a dc sweep to within 0.2 mV and keep the state. The noise bench finds its balance point on the same kind of ramp.
+A forward and a reverse .dc sweep of the bus differential over the whole chain gave the same rising and falling trip (0.653 V), so the hysteresis read zero. With ngspice 45 and the kit's models the Newton step from the previous sweep point fails at nearly every point (370 of 402). ngspice then solves that point again from scratch with gmin stepping, and the decision stage's latch state is lost. A small case shows it: a current-fed pfet_01v8 diode, one pfet_01v8 mirror and a pfet_01v8_lvt with its drain into 200 kOhm. Tighter or looser tolerances, more iterations, KLU or Sparse, rshunt, gmin, pivtol and the compatibility mode all failed to fix it. The trip bench therefore drives the bus with slow ramps (2 mV/us up, then down), which keep the state. At tt each trip read within 1 mV of a ramp four times slower (rise 0.7561 against 0.7552 V, fall 0.6518 against 0.6526 V), always late in the ramp's direction, so the hysteresis reads about 2 mV wide. The noise bench finds its balance point on the same kind of ramp.
 
 ## Noise bench: the operating point at the trip is bistable
 
