@@ -50,6 +50,16 @@ The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md)
 | Flow hold slack | ≥ 0 ns | not measured |  | open: not built yet |
 | Flow violations | ≤ 0 | not measured |  | open: not built yet |
 
+The supply and power-down rows are judged at one corner each, as the specification states them. Both benches were also run at all three corners with `signoff sim signoff/kird.toml supply powerdown --corner tt,ss_cold,ff_hot` (schematic):
+
+| Corner | Active supply current, recessive / dominant / 1 Mbit/s pattern | Power-down supply current |
+|---|---|---|
+| tt | 9.42 / 8.50 / 9.07 uA | 0.04 nA |
+| ss_cold | 6.45 / 5.90 / 6.23 uA | 0.02 nA |
+| ff_hot | 14.87 / 13.09 / 14.18 uA | 8.6 nA |
+
+The benches at the crossings of the corners (slow transistors with low resistors, fast transistors with high resistors) are in doc/crossings.md.
+
 ## Pins
 
 | Pin | Direction | Function |
