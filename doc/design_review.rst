@@ -99,5 +99,9 @@ second reading of the plan added case 10.
      - blocks bias_start and its fault
      - The bench ramps VDD over 100 us with PD low and requires the reference
        current to reach its final value first. It then asserts PD, releases it
-       and measures the start-up time from the release.
+       and measures the start-up time from the release. With the start-up
+       device tied off, the plan's order (PD high through the ramp, then
+       released) did not start this design's loop at tt either: the current
+       peaked at 23 nA and decayed, so the keeper holds the zero state against
+       the fast step.
      - bias_start (benches/startup.spice) and the fault startup_tied_off
