@@ -237,10 +237,9 @@ def test_noise(noise):
 
 
 def test_noise_without_switching(noise_stuck):
-    # With no balance point the bench still runs .noise at the deck's 1.2 V and prints a figure;
-    # only the failed measure marks the run as void.
+    # with no balance point the bench must not take the noise anywhere else
     assert "balance" in noise_stuck.failed
-    assert "balance" not in noise_stuck.figures
+    assert not {"balance", "noise_uv"} & set(noise_stuck.figures)
 
 
 # supply
