@@ -10,9 +10,9 @@ vpd pd_drive 0 pwl(0 0 120u 0 120.005u {vdd} 130u {vdd} 130.005u 0)
 vdrive drive 0 0
 
 .control
-save v(pd) v(vdd) @m.xkird.xbias.xmp3.msky130_fd_pr__pfet_01v8[id]
+save v(pd) v(vdd) @m.xkird.xbias.xmp2a.msky130_fd_pr__pfet_01v8[id]
 tran 5n 136u 0 20n
-let iref = @m.xkird.xbias.xmp3.msky130_fd_pr__pfet_01v8[id]
+let iref = @m.xkird.xbias.xmp2a.msky130_fd_pr__pfet_01v8[id]
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -7,10 +7,10 @@
 * analog chain
 xatt CANH CANL vref_sw vhys taph tapl VSS kird_att
 xpre vdda VSS vbp taph tapl outp outn kird_pre
-xdec vdda VSS vref_sw vbp vbn en en_n outp outn vhys idle_raw kird_dec
+xdec vdda VSS vref_sw vbp en en_n outp outn vhys idle_raw kird_dec
 
 * bias and power
-xbias vdda VSS vbp vbn kird_bias
+xbias vdda VSS vbp kird_bias
 xpwr VDD vdda VSS VREF vref_sw vbp en en_n done kird_pwr
 
 * power-down gating
@@ -26,7 +26,6 @@ cw_outn outn VSS 5f
 cw_vhys vhys VSS 15f
 cw_vref_sw vref_sw VSS 20f
 cw_vbp vbp VSS 30f
-cw_vbn vbn VSS 10f
 cw_idle_raw idle_raw VSS 10f
 cw_done done VSS 10f
 cw_en en VSS 20f

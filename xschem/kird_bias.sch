@@ -8,7 +8,6 @@ T {KIRD bias: beta-multiplier with its NMOS pair in weak inversion, I = UT ln(8)
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=vdda sim_pinnumber=1}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=vbp sim_pinnumber=3}
-C {devices/iopin.sym} -400 -390 0 0 {name=p4 lab=vbn sim_pinnumber=4}
 T {Core} -100 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -440 0 0 {name=MP1[1:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l1 lab=vdda}
@@ -16,12 +15,18 @@ C {devices/lab_pin.sym} -20 -440 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -410 0 0 {name=l3 lab=vbp}
 C {devices/lab_pin.sym} 20 -440 0 0 {name=l4 lab=vdda}
 T {vbp diode, two contract units (2 Iu = core current)} 40 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -280 0 0 {name=MP2[1:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -280 0 0 {name=MP2A L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -310 0 0 {name=l5 lab=vdda}
 C {devices/lab_pin.sym} -20 -280 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l7 lab=ng}
 C {devices/lab_pin.sym} 20 -280 0 0 {name=l8 lab=vdda}
-T {mirror into the NMOS diode, same units as MP1} 40 -290 0 0 0.2 0.2 {}
+T {mirror into the NMOS diode, same units as MP1; the start-up bench reads Iu in MP2A} 40 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=MP2B L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -310 0 0 {name=l20 lab=vdda}
+C {devices/lab_pin.sym} 380 -280 0 0 {name=l21 lab=vbp}
+C {devices/lab_pin.sym} 420 -250 0 0 {name=l22 lab=ng}
+C {devices/lab_pin.sym} 420 -280 0 0 {name=l23 lab=vdda}
+T {second mirror unit} 440 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=MN1[1:0] L=2 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l9 lab=ng}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l10 lab=ng}
@@ -39,19 +44,6 @@ C {devices/lab_pin.sym} 0 170 0 0 {name=l17 lab=ns}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l19 lab=vss}
 T {length trimmed for 1 uA in each core branch at tt, so that each vbp unit carries Iu = 0.5 uA} 40 190 0 0 0.2 0.2 {}
-T {vbn output} 500 -560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -440 0 0 {name=MP3 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -470 0 0 {name=l20 lab=vdda}
-C {devices/lab_pin.sym} 580 -440 0 0 {name=l21 lab=vbp}
-C {devices/lab_pin.sym} 620 -410 0 0 {name=l22 lab=vbn}
-C {devices/lab_pin.sym} 620 -440 0 0 {name=l23 lab=vdda}
-T {one contract unit: Iu into the vbn diode} 640 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -280 0 0 {name=MN3 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -310 0 0 {name=l24 lab=vbn}
-C {devices/lab_pin.sym} 580 -280 0 0 {name=l25 lab=vbn}
-C {devices/lab_pin.sym} 620 -250 0 0 {name=l26 lab=vss}
-C {devices/lab_pin.sym} 620 -280 0 0 {name=l27 lab=vss}
-T {vbn contract unit diode} 640 -290 0 0 0.2 0.2 {}
 T {Start-up} 1100 -560 0 0 0.4 0.4 {}
 T {sense is pulled up by a PMOS copy of the core current and down from vbp while the core is off.} 1100 -530 0 0 0.25 0.25 {}
 T {While sense is low, kick injects into ng.} 1100 -505 0 0 0.25 0.25 {}

@@ -9,14 +9,12 @@ C {devices/iopin.sym} -800 -1000 0 0 {name=p1 lab=vdda sim_pinnumber=1}
 C {devices/iopin.sym} -800 -970 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/iopin.sym} -800 -940 0 0 {name=p3 lab=vref_sw sim_pinnumber=3}
 C {devices/iopin.sym} -800 -910 0 0 {name=p4 lab=vbp sim_pinnumber=4}
-C {devices/iopin.sym} -800 -880 0 0 {name=p5 lab=vbn sim_pinnumber=5}
-C {devices/iopin.sym} -800 -850 0 0 {name=p6 lab=en sim_pinnumber=6}
-C {devices/iopin.sym} -800 -820 0 0 {name=p7 lab=en_n sim_pinnumber=7}
-C {devices/iopin.sym} -800 -790 0 0 {name=p8 lab=inp sim_pinnumber=8}
-C {devices/iopin.sym} -800 -760 0 0 {name=p9 lab=inn sim_pinnumber=9}
-C {devices/iopin.sym} -800 -730 0 0 {name=p10 lab=vhys sim_pinnumber=10}
-C {devices/iopin.sym} -800 -700 0 0 {name=p11 lab=out sim_pinnumber=11}
-T {vbn is not used in this cell.} -800 -640 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -800 -850 0 0 {name=p5 lab=en sim_pinnumber=5}
+C {devices/iopin.sym} -800 -820 0 0 {name=p6 lab=en_n sim_pinnumber=6}
+C {devices/iopin.sym} -800 -790 0 0 {name=p7 lab=inp sim_pinnumber=7}
+C {devices/iopin.sym} -800 -760 0 0 {name=p8 lab=inn sim_pinnumber=8}
+C {devices/iopin.sym} -800 -730 0 0 {name=p9 lab=vhys sim_pinnumber=9}
+C {devices/iopin.sym} -800 -700 0 0 {name=p10 lab=out sim_pinnumber=10}
 T {out is high while inp is below inn (bus recessive).} -800 -600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MTAIL[3:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -830 0 0 {name=l1 lab=vdda}

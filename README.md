@@ -14,7 +14,7 @@ KIRD is a SKY130 hard macro that raises IDLE while a CAN bus is recessive, so th
                   ├── Ri1 ─ vref_sw                   │                     │
                   └── Ri2 ─ vhys ◄────────────────────┘                     │
  VREF ──► kird_pwr: VREF switch (vref_sw), header vdd → vdda, wake timer ───┘
-          kird_bias: beta-multiplier → vbp, vbn for kird_pre, kird_dec and the timer
+          kird_bias: beta-multiplier → vbp for kird_pre, kird_dec and the timer
 ```
 
 The attenuator brings both lines down by 0.178 and adds the trip offset as a current from vref_sw through Ri1. The decision stage moves Ri2 between vref_sw and ground, so the hysteresis is a resistor ratio too. With Rt = 6, Ri1 = 11 and Ri2 = 72 units of about 25 kOhm, the falling trip is Vref Rt/Ri1 = 0.655 V and the rising trip adds Vref Rt/Ri2 = 0.100 V.
