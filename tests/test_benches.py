@@ -47,6 +47,9 @@ STUCK = replace_line(STANDIN, "bidle ", "bidle IDLE VSS V = 0")
 # the CANL half of the attenuator left out: the line is open while powered and its tap is gone
 CANL_OPEN = drop_lines(STANDIN, "rtl ", "rbl ").replace("5*V(tapl)", "0")
 
+# the copy's latch 0.3 V off balance whatever its input, so the noise bench finds no balance point
+UNBALANCED = replace_line(STANDIN, "bxa ", "bxa vss xa I = 80u + 5u*(V(inp) - V(inn))")
+
 # An expression that overflows at 25 us makes ngspice give up the transient there.
 CUT = insert_before_ends(STANDIN, "babort abort VSS V = time > 25u ? 1e300*1e300 : 0")
 
@@ -56,7 +59,7 @@ CASES = {
     "delay": ("delay", STANDIN),
     "delay_stuck": ("delay", STUCK),
     "noise": ("noise", STANDIN),
-    "noise_stuck": ("noise", STUCK),
+    "noise_unbalanced": ("noise", UNBALANCED),
     "supply": ("supply", STANDIN),
     "supply_cut": ("supply", CUT),
     "powerdown": ("powerdown", STANDIN),
@@ -155,7 +158,7 @@ trip_stuck = bench_run("trip_stuck")
 delay = bench_run("delay")
 delay_stuck = bench_run("delay_stuck")
 noise = bench_run("noise")
-noise_stuck = bench_run("noise_stuck")
+noise_unbalanced = bench_run("noise_unbalanced")
 supply = bench_run("supply")
 supply_cut = bench_run("supply_cut")
 powerdown = bench_run("powerdown")
@@ -223,23 +226,32 @@ def test_delay_without_switching(delay_stuck):
 
 def test_noise(noise):
     assert_clean(noise)
-    assert noise.figures["balance"] == pytest.approx([FALL_TRIP / AT_PINS - 0.2e-3], rel=1e-4)
 
-    # Each tap sees its top resistor and the bench's 60 ohm in parallel with its bottom resistor.
-    # The preamplifier takes 4 taph - 5 tapl, which is the pin differential again, with a gain of 10,
-    # and adds the noise of its two 100 kOhm outputs. Referred to the drive, the spectrum is flat.
-    high = (150e3 + 60) * 50e3 / (200e3 + 60)
-    low = (160e3 + 60) * 40e3 / (200e3 + 60)
-    resistance = (16 * high + 25 * low + 2 * 100e3 / 10**2) / AT_PINS**2
+    # The copy's attenuator and the stand-in macro each load a line with 200 kOhm, and the copy's
+    # CANL side returns to 0.2 V (1.2 V through 300 kOhm against 60 kOhm), which shifts that pin.
+    # The taps balance at 0.6 V of pin differential.
+    at_pins = 100e3 / (100e3 + 60)
+    canl_shift = 0.2 / 200e3 / (1 / 60 + 2 / 200e3)
+    balance = (0.6 + canl_shift) / at_pins  # 0.6004202 V
+    assert noise.figures["balance"] == pytest.approx([balance], rel=1e-5)
+
+    # Each tap's noise is that of the resistance it sees (a line sees 60 ohm against 200 kOhm).
+    # The preamplifier adds two 500 kOhm outputs after a gain of 10, and the decision stage two
+    # 10 kOhm latch loads on 10 uS, which is 2 MOhm at its input. The hold resistor adds nothing.
+    line = 1 / (1 / 60 + 1 / 200e3)
+    high = 1 / (1 / (150e3 + line) + 1 / 50e3)
+    low = 1 / (1 / (150e3 + line) + 1 / 60e3 + 1 / 300e3)
+    taps = at_pins / 4
+    resistance = (high + low) / taps**2 + (1e6 + 2e6) / (10 * taps)**2
     four_k_t = 4 * 1.380649e-23 * (27 + 273.15)
-    expected = math.sqrt(four_k_t * resistance * (1e6 - 10)) * 1e6  # 152.497 uV
+    expected = math.sqrt(four_k_t * resistance * (1e6 - 10)) * 1e6  # 166.98 uV
     assert noise.figures["noise_uv"] == pytest.approx([expected], rel=1e-4)
 
 
-def test_noise_without_switching(noise_stuck):
+def test_noise_without_balance(noise_unbalanced):
     # with no balance point the bench must not take the noise anywhere else
-    assert "balance" in noise_stuck.failed
-    assert not {"balance", "noise_uv"} & set(noise_stuck.figures)
+    assert "balance" in noise_unbalanced.failed
+    assert not {"balance", "noise_uv"} & set(noise_unbalanced.figures)
 
 
 # supply
