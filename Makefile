@@ -9,8 +9,8 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 
-.PHONY: all netlists ctrl requirements demo test clean
-all: netlists ctrl
+.PHONY: all netlists ctrl layout requirements demo test crossings clean
+all: netlists ctrl layout
 
 # Python packages for the measurement scripts, the model and the tests
 requirements:
@@ -26,6 +26,10 @@ test: requirements all
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
+# The trip bench at the crossings of the corners, over mismatch at both common-mode ends; outside CI
+crossings: requirements all
+	signoff sim benches/crossings.toml trip --corner ss_reslow,ff_reshigh
+
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt lines; restore them so that ngspice can include the file
@@ -34,6 +38,17 @@ build/xschem/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/xschem -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	@rm -f build/xschem/$*.raw.spice
+
+# Layouts: each Magic script draws its block from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := kird_att kird_pre kird_dec
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -f $@ || { tail -20 build/layout/$*.log; echo "$< wrote no $@"; exit 1; }
 
 # Control logic: Yosys to the kit's cells, then SPICE with each cell's port order from the kit
 ctrl: build/ctrl/kird_ctrl.spice
