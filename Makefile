@@ -26,9 +26,13 @@ test: requirements all
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-# The trip bench at the crossings of the corners, over mismatch at both common-mode ends; outside CI
+# Every bench at the crossings of the corners, the trips over mismatch at both common-mode ends; outside CI
+CROSSINGS := --corner ss_reslow,ff_reshigh
 crossings: requirements all
-	signoff sim benches/crossings.toml trip --corner ss_reslow,ff_reshigh
+	signoff sim benches/crossings/kird.toml trip delay noise supply powerdown wake startup bus pattern $(CROSSINGS)
+	signoff sim benches/crossings/kird_att.toml att $(CROSSINGS)
+	signoff sim benches/crossings/kird_pre.toml pre $(CROSSINGS)
+	signoff sim benches/crossings/kird_dec.toml dec $(CROSSINGS)
 
 netlists: $(NETLISTS)
 
