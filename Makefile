@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 
-.PHONY: all netlists ctrl layout requirements demo test crossings clean
+.PHONY: all netlists ctrl layout layout-pictures requirements demo test crossings clean
 all: netlists ctrl layout
 
 # Python packages for the measurement scripts, the model and the tests
@@ -47,6 +47,11 @@ build/xschem/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := kird_att kird_pre kird_dec
 layout: $(DRAWN:%=build/layout/%.gds)
+
+# PNGs of the layouts in doc/, with the Python that has the klayout module
+PYTHON_EXE ?= python3
+layout-pictures: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(DRAWN)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

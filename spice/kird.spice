@@ -18,12 +18,8 @@ xctrl PD done idle_raw en en_n IDLE VDD VSS kird_ctrl
 
 * Wire loads between blocks, estimated at 0.1 fF/um of metal 1 or 2 over field
 * on a floorplan of about 300 um x 200 um. They are plain capacitors because the
-* kit has no wire device; the extracted layout replaces them block by block.
-cw_taph taph VSS 10f
-cw_tapl tapl VSS 10f
-cw_outp outp VSS 5f
-cw_outn outn VSS 5f
-cw_vhys vhys VSS 15f
+* kit has no wire device. Nets that run only between drawn blocks (taph, tapl,
+* outp, outn, vhys) carry none, since the blocks' extracted netlists hold them.
 cw_vref_sw vref_sw VSS 20f
 cw_vbp vbp VSS 30f
 cw_idle_raw idle_raw VSS 10f

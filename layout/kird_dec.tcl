@@ -1,0 +1,461 @@
+# kird_dec: layout of the decision stage, placed from the kit's device generators
+
+# Finger cells
+#   cell           generator                     w     l     gate contact
+set finger_table {
+    tail_unit      sky130_fd_pr__pfet_01v8       2     4     bottom
+    input_finger   sky130_fd_pr__pfet_01v8_lvt   4     2     top
+    load_finger    sky130_fd_pr__nfet_01v8       1     2     bottom
+    cross_finger   sky130_fd_pr__nfet_01v8       1.05  2     bottom
+    output_finger  sky130_fd_pr__nfet_01v8       0.5   2     bottom
+    mirror_p       sky130_fd_pr__pfet_01v8       1     0.5   top
+    logic_p        sky130_fd_pr__pfet_01v8       1     0.15  top
+    logic_n        sky130_fd_pr__nfet_01v8       1     0.15  top
+    logic_n_half   sky130_fd_pr__nfet_01v8       0.5   0.15  top
+    hys_n          sky130_fd_pr__nfet_01v8       1     0.5   top
+    hys_p          sky130_fd_pr__pfet_01v8_lvt   4     0.35  top
+}
+
+# Finger order in the matched rows, left to right
+set tail_row   {MTAIL_0 MTAIL_1 MTAIL_2 MTAIL_3}
+set input_row  {dummy M1 M2 M2 M1 dummy}
+set load_upper {dummy M7 M3 M5 M6 M4 M8 dummy}
+set load_lower {dummy M8 M4 M6 M5 M3 M7 dummy}
+
+# Pitches and wire sizes (um)
+set tail_pitch   4.9
+set finger_pitch 2.9
+set logic_pitch  2.0
+set track_pitch  0.56
+set track_width  0.38
+set strip_width  0.23
+set rail_width   0.6
+
+# Generator rules that the wiring follows
+set strip_offset 0.145
+set gate_offset  {nfet 0.275 pfet 0.32}
+
+# Drawing helpers
+
+proc fmt {value} {
+    return [format %.4f $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left   [expr {min($x1, $x2)}]
+    set right  [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top    [expr {max($y1, $y2)}]
+    box values [fmt $left]um [fmt $bottom]um [fmt $right]um [fmt $top]um
+    paint $layer
+}
+
+proc vbar {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hbar {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc square {layer x y half_x half_y} {
+    rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+# Metal pads stretch past each cut on two opposite sides, as the kit's via procedures do
+proc via1 {x y} {
+    square m1 $x $y 0.18 0.13
+    square m2 $x $y 0.13 0.18
+    square via1 $x $y 0.13 0.13
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.14 0.19
+    square m3 $x $y 0.19 0.165
+    square via2 $x $y 0.14 0.14
+}
+
+proc label_at {name layer x y} {
+    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    label $name c $layer
+}
+
+proc track {y x1 x2} {
+    hbar m2 $y $x1 $x2 $::track_width
+}
+
+# A first-metal column from a terminal down or up to a track, with its via
+proc column {x y_from y_track} {
+    vbar m1 $x $y_from $y_track $::strip_width
+    via1 $x $y_track
+}
+
+proc riser {x y1 y2} {
+    vbar m3 $x $y1 $y2 0.4
+    via2 $x $y1
+    via2 $x $y2
+}
+
+# Taps: diffusion, contact, local interconnect and first metal along a rail
+# A tap that runs into a crossing rail keeps its contacts clear of the rail's own
+# (clearance um from each end), since merged contact areas break the cut spacing.
+proc tap {kind x1 y1 x2 y2 {clearance 0}} {
+    if {$kind eq "n"} {
+        set diffusion nsd
+        set contact nsc
+    } else {
+        set diffusion psd
+        set contact psc
+    }
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set length [expr {max(abs($x2 - $x1), abs($y2 - $y1)) / 2.0}]
+    set layers [list $diffusion 0 0.25 $contact [expr {0.12 + $clearance}] 0.085 \
+        li 0.04 0.085 mcon [expr {0.2 + $clearance}] 0.085 m1 0 [expr {$::rail_width / 2.0}]]
+    foreach {layer inset half} $layers {
+        if {abs($x2 - $x1) >= abs($y2 - $y1)} {
+            square $layer $xc $yc [expr {$length - $inset}] $half
+        } else {
+            square $layer $xc $yc $half [expr {$length - $inset}]
+        }
+    }
+}
+
+# Finger cells from the generators
+# The generator centres each cell on its bounding box, so the gate centre is read back
+# from the drawn cell and every terminal is placed relative to it.
+
+set fingers [dict create]
+foreach {cell generator width length contact} $finger_table {
+    set name kird_dec_$cell
+    cellname create $name
+    load $name
+    set overrides [dict create w $width l $length nf 1 guard 0 \
+        topc [expr {$contact eq "top"}] botc [expr {$contact eq "bottom"}]]
+    if {$length >= 2} {
+        # Narrow gate contacts leave room for the diffusion strips to pass them
+        dict set overrides polycov 50
+        dict set overrides viagate 50
+    }
+    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $overrides]
+
+    if {[string match *nfet* $generator]} {
+        set gate_layer nmos
+        set polarity nfet
+    } elseif {[string match *lvt* $generator]} {
+        set gate_layer pmoslvt
+        set polarity pfet
+    } else {
+        set gate_layer pmos
+        set polarity pfet
+    }
+    select top cell
+    box values {*}[box values]
+    select area $gate_layer
+    set bounds [select bbox]
+    select clear
+    set gate_x [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 400.0}]
+    set gate_y [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 400.0}]
+    set gate_distance [expr {$width / 2.0 + [dict get $gate_offset $polarity]}]
+    if {$contact eq "bottom"} {
+        set gate_distance [expr {-$gate_distance}]
+    }
+    dict set fingers $cell [dict create name $name w $width l $length \
+        x $gate_x y $gate_y strip [expr {$length / 2.0 + $strip_offset}] gate $gate_distance]
+}
+
+# Placement and terminals
+
+cellname create kird_dec
+load kird_dec
+
+proc orient_point {orient x y} {
+    switch $orient {
+        0   { return [list $x $y] }
+        v   { return [list $x [expr {-$y}]] }
+        90  { return [list $y [expr {-$x}]] }
+        270 { return [list [expr {-$y}] $x] }
+    }
+}
+
+set placed [dict create]
+
+# Places a finger so that its gate centre lands on (x, y)
+proc place {instance cell orient x y} {
+    set finger [dict get $::fingers $cell]
+    lassign [orient_point $orient [dict get $finger x] [dict get $finger y]] dx dy
+    box values 0 0 0 0
+    set id [getcell [dict get $finger name] $orient child 0 0 \
+        parent [fmt [expr {$x - $dx}]]um [fmt [expr {$y - $dy}]]um]
+    select cell $id
+    identify $instance
+    select clear
+    dict set ::placed $instance [dict create cell $cell orient $orient x $x y $y]
+}
+
+# Centre of a terminal: the left or right diffusion strip as drawn, or the gate contact
+proc terminal {instance which} {
+    set placement [dict get $::placed $instance]
+    set finger [dict get $::fingers [dict get $placement cell]]
+    switch $which {
+        left  { set local [list [expr {-[dict get $finger strip]}] 0] }
+        right { set local [list [dict get $finger strip] 0] }
+        gate  { set local [list 0 [dict get $finger gate]] }
+    }
+    lassign [orient_point [dict get $placement orient] {*}$local] dx dy
+    return [list [expr {[dict get $placement x] + $dx}] [expr {[dict get $placement y] + $dy}]]
+}
+
+proc half_width {instance} {
+    set placement [dict get $::placed $instance]
+    return [expr {[dict get $::fingers [dict get $placement cell] w] / 2.0}]
+}
+
+# Heights (um), from the vdda rail down
+set vdda_y      0.0
+set tail_y      -1.7
+set channel_a   -3.5
+set input_y     -8.06
+set upper_vss_y -11.0
+set upper_row_y [expr {$upper_vss_y - 1.2}]
+set channel_c   [expr {$upper_vss_y - 2.5}]
+set symmetry_y  [expr {$channel_c - 1.5 * $track_pitch}]
+set lower_row_y [expr {2 * $symmetry_y - $upper_row_y}]
+set lower_vss_y [expr {2 * $symmetry_y - $upper_vss_y}]
+
+set logic_p_y   -1.3
+set channel_l   -2.6
+set logic_n_y   [expr {$upper_vss_y + 1.2}]
+set stack_top_y [expr {$logic_n_y + 1.1}]
+set hys_p_y     [expr {$lower_vss_y + 1.18}]
+
+proc track_y {first index} {
+    return [expr {$first - $index * $::track_pitch}]
+}
+
+# Track order in each channel
+set channel_a_nets {vbp tail inp inn}
+set channel_c_nets {ym xa xb y}
+set channel_l_nets {ym y ybn en out en_n vhys}
+foreach {channel first} [list a $channel_a c $channel_c l $channel_l] {
+    set index 0
+    foreach net [set channel_${channel}_nets] {
+        set track($channel,$net) [track_y $first $index]
+        incr index
+    }
+}
+
+# Edges
+set block_left   -12.35
+set well_edge    10.8
+set vdda_spine_x 10.3
+set vss_spine_x  12.1
+set logic_x      12.4
+set block_right  21.1
+set well_bottom  -10.3
+set logic_well_bottom -2.1
+
+# Wells and taps
+
+rect nwell [expr {-$well_edge}] 0.45 $well_edge $well_bottom
+rect nwell $well_edge 0.45 $block_right $logic_well_bottom
+tap n -10.55 $vdda_y 20.9 $vdda_y
+foreach side {-1 1} {
+    tap n [expr {$side * $vdda_spine_x}] $vdda_y [expr {$side * $vdda_spine_x}] -10.0 0.6
+    tap p [expr {$side * $vss_spine_x}] $upper_vss_y [expr {$side * $vss_spine_x}] $lower_vss_y 0.6
+}
+tap p $block_left $upper_vss_y 20.2 $upper_vss_y
+tap p $block_left $lower_vss_y [expr {-$block_left}] $lower_vss_y
+
+# Tail current source
+
+set index 0
+foreach device $tail_row {
+    place $device tail_unit 0 [expr {($index - 1.5) * $tail_pitch}] $tail_y
+    incr index
+}
+# Drains on the right strips, so that one of them shares a column with an input source
+foreach device $tail_row {
+    lassign [terminal $device left] x y
+    vbar m1 $x $y $vdda_y $strip_width
+    lassign [terminal $device right] x y
+    column $x $y $track(a,tail)
+    lassign [terminal $device gate] x y
+    column $x $y $track(a,vbp)
+}
+track $track(a,vbp) $block_left 7.6
+track $track(a,tail) -9.7 9.7
+
+# Input pair, ABBA with a dummy finger at each end
+
+set index 0
+foreach device $input_row {
+    set instance [expr {$device eq "dummy" ? "MD_input$index" : "${device}_$index"}]
+    place $instance input_finger 0 [expr {($index - 2.5) * $finger_pitch}] $input_y
+    lappend input_instances $instance $device
+    incr index
+}
+foreach {instance device} $input_instances {
+    lassign [terminal $instance gate] gate_x gate_y
+    lassign [terminal $instance left] drain_x drain_y
+    lassign [terminal $instance right] source_x source_y
+    set half [half_width $instance]
+    if {$device eq "dummy"} {
+        # Dummy fingers are tied to vdda through the well taps on their side
+        vbar m1 $drain_x [expr {$drain_y - $half}] $gate_y $strip_width
+        vbar m1 $source_x [expr {$source_y - $half}] $gate_y $strip_width
+        set side [expr {$gate_x < 0 ? -1 : 1}]
+        hbar m1 $gate_y [expr {$gate_x - $side * 1.26}] [expr {$side * $vdda_spine_x}] $strip_width
+        continue
+    }
+    column $source_x [expr {$source_y + $half}] $track(a,tail)
+    column $gate_x $gate_y $track(a,[expr {$device eq "M1" ? "inp" : "inn"}])
+    # Drains drop on third metal straight to the load channel
+    set drain_y [expr {$drain_y - $half + 0.2}]
+    via1 $drain_x $drain_y
+    riser $drain_x $drain_y $track(c,[expr {$device eq "M1" ? "xa" : "xb"}])
+}
+track $track(a,inp) $block_left 4.6
+track $track(a,inn) $block_left 4.6
+
+# Diode and cross-coupled loads with the second stage, two rows about channel C
+# The rows are point symmetric: the lower row is the upper one read backwards, so every
+# device has one finger in each row, and its drain on the left strip above and the right below.
+
+set finger_cell {M3 load_finger M4 load_finger M5 cross_finger M6 cross_finger \
+    M7 output_finger M8 output_finger dummy load_finger}
+set finger_nets {M3 {xa xa} M4 {xb xb} M5 {xa xb} M6 {xb xa} M7 {ym xa} M8 {y xb}}
+
+foreach {row orient row_y vss_y drain_side source_side gate_shift} [list \
+        upper 0 $upper_row_y $upper_vss_y left right -0.35 \
+        lower v $lower_row_y $lower_vss_y right left 0.35] {
+    set devices [set load_$row]
+    set index 0
+    foreach device $devices {
+        set instance ${device}_${row}
+        if {$device eq "dummy"} {
+            set instance MD_${row}$index
+        }
+        place $instance [dict get $finger_cell $device] $orient \
+            [expr {($index - 3.5) * $finger_pitch}] $row_y
+        set toward [expr {$row eq "upper" ? 1 : -1}]
+        set half [half_width $instance]
+        lassign [terminal $instance gate] gate_x gate_y
+        lassign [terminal $instance $drain_side] drain_x drain_y
+        lassign [terminal $instance $source_side] source_x source_y
+        if {$device eq "dummy"} {
+            # Gate and both strips of a dummy join at its gate contact and run to the vss rail
+            foreach strip_x [list $drain_x $source_x] {
+                vbar m1 $strip_x [expr {$gate_y - $toward * 0.115}] $vss_y $strip_width
+            }
+            hbar m1 $gate_y [expr {$gate_x - 1.26}] [expr {$gate_x + 1.26}] $strip_width
+        } else {
+            lassign [dict get $finger_nets $device] drain_net gate_net
+            vbar m1 $source_x [expr {$source_y + $toward * $half}] $vss_y $strip_width
+            column $drain_x [expr {$drain_y - $toward * $half}] $track(c,$drain_net)
+            column [expr {$gate_x + $gate_shift}] $gate_y $track(c,$gate_net)
+        }
+        incr index
+    }
+}
+track $track(c,xa) -8.6 8.6
+track $track(c,xb) -8.6 8.6
+track $track(c,ym) -8.6 13.7
+track $track(c,y) -8.6 13.7
+
+# Mirror, NAND, output inverter and clamp
+
+set logic_p_row {M9 mirror_p {ym ym} M10 mirror_p {y ym} MNANDP1 logic_p {ybn y} \
+    MNANDP2 logic_p {ybn en} MOUTP logic_p {out ybn}}
+set index 0
+foreach {device cell nets} $logic_p_row {
+    set x [expr {$logic_x + $index * $logic_pitch}]
+    place $device $cell 270 $x $logic_p_y
+    lassign $nets drain_net gate_net
+    lassign [terminal $device right] source_x source_y
+    lassign [terminal $device left] drain_x drain_y
+    lassign [terminal $device gate] gate_x gate_y
+    rect m1 [expr {$x - 0.2}] $source_y [expr {$x + 0.2}] $vdda_y
+    column $drain_x $drain_y $track(l,$drain_net)
+    column $gate_x $gate_y $track(l,$gate_net)
+    incr index
+}
+
+# The NAND pull-down is a stack: MNANDN1 above, MNANDN2 turned round below it so that
+# its gate contact rises on the side away from MNANDN1's.
+set stack_x [expr {$logic_x + 0.6}]
+place MNANDN1 logic_n 270 $stack_x $stack_top_y
+place MNANDN2 logic_n 90 $stack_x $logic_n_y
+lassign [terminal MNANDN1 right] x y
+column $x $y $track(l,ybn)
+lassign [terminal MNANDN1 gate] x y
+column $x $y $track(l,y)
+lassign [terminal MNANDN1 left] x top_y
+lassign [terminal MNANDN2 left] x bottom_y
+rect m1 [expr {$x - 0.2}] $top_y [expr {$x + 0.2}] $bottom_y
+lassign [terminal MNANDN2 gate] x y
+column $x $y $track(l,en)
+lassign [terminal MNANDN2 right] x y
+rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $upper_vss_y
+
+set logic_n_row {MOUTN logic_n_half 2.6 {out ybn} MCLAMP logic_n_half 4.1 {out en_n} \
+    MHYSN hys_n 7.1 {vhys ybn}}
+foreach {device cell offset nets} $logic_n_row {
+    set x [expr {$logic_x + $offset}]
+    place $device $cell 270 $x $logic_n_y
+    lassign $nets drain_net gate_net
+    lassign [terminal $device right] drain_x drain_y
+    lassign [terminal $device left] source_x source_y
+    lassign [terminal $device gate] gate_x gate_y
+    rect m1 [expr {$x - 0.2}] $source_y [expr {$x + 0.2}] $upper_vss_y
+    column $drain_x $drain_y $track(l,$drain_net)
+    column $gate_x $gate_y $track(l,$gate_net)
+}
+foreach net $channel_l_nets {
+    track $track(l,$net) 11.4 $block_right
+}
+
+# Second-stage outputs up to the mirror
+riser 12.8 $track(c,ym) $track(l,ym)
+riser 13.5 $track(c,y) $track(l,y)
+
+# Hysteresis switch in its own well on vref_sw
+
+set hys_x 18.0
+set vref_y $lower_vss_y
+rect nwell 15.2 [expr {$hys_p_y + 0.7}] 20.6 [expr {$vref_y - 0.47}]
+tap n 15.4 $vref_y 20.4 $vref_y
+place MHYSP hys_p 270 $hys_x $hys_p_y
+lassign [terminal MHYSP left] x y
+rect m1 16.2 $y 19.8 $vref_y
+set stack_y [expr {$hys_p_y + 1.2}]
+lassign [terminal MHYSP right] x y
+vbar m1 $x $y $stack_y $strip_width
+via1 $x $stack_y
+riser $x $stack_y $track(l,vhys)
+lassign [terminal MHYSP gate] x y
+vbar m1 $x $y $stack_y $strip_width
+via1 $x $stack_y
+riser $x $stack_y $track(l,ybn)
+
+# Ports and inner nets
+
+label_at vdda m1 -10.0 [expr {$vdda_y + 0.2}]
+label_at vss m1 -11.0 [expr {$upper_vss_y + 0.2}]
+label_at vref_sw m1 20.0 [expr {$vref_y + 0.2}]
+label_at vbp m2 -12.0 $track(a,vbp)
+label_at inp m2 -12.0 $track(a,inp)
+label_at inn m2 -12.0 $track(a,inn)
+label_at en m2 20.8 $track(l,en)
+label_at en_n m2 20.8 $track(l,en_n)
+label_at out m2 20.8 $track(l,out)
+label_at vhys m2 20.8 $track(l,vhys)
+label_at xa m2 -8.0 $track(c,xa)
+label_at xb m2 8.0 $track(c,xb)
+
+select top cell
+puts "kird_dec bounding box (um): [lmap value [box values] {expr {$value / 200.0}}]"
+gds write kird_dec
+quit -noprompt
