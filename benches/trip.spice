@@ -6,14 +6,15 @@ KIRD trip points: slow forward and reverse ramps of the bus differential
 
 * Slow ramps stand in for a .dc sweep, which ngspice restarts from scratch at each point, so that
 * the latch state is lost. At 2 mV/us each trip reads within 1 mV of a ramp four times slower,
-* late in the direction of the ramp.
-vdrive drive 0 pwl(0 0.3 450u 1.2 900u 0.3)
+* late in the direction of the ramp. The ramps span 0.4 to 1.0 V, past both trip windows, and the
+* 200 ns step bound (0.4 mV of ramp) keeps the extracted runs short.
+vdrive drive 0 pwl(0 0.4 300u 1.0 600u 0.4)
 vvdd vdd 0 {vdd}
 vpd pd_drive 0 0
 
 .control
 save v(idle) v(vdd) v(drive)
-tran 20n 900u 0 100n
+tran 20n 600u 0 200n
 let half = v(vdd)[0]/2
 
 * rising trip: IDLE releases on the way up; falling trip: IDLE asserts on the way down
