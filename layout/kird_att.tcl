@@ -1,14 +1,15 @@
 # Matched attenuator resistors of kird_att, drawn as one row of res_high_po units
 
-# Groups from the centre outward: units per side, parallel strings, far-end net per side.
-# Every group is mirrored about the centre, but an odd count on both sides leaves one split
-# pair at the group's inner edge. Ri1 goes first, so that pair sits at the centre.
-#   group  canh canl  strings  far_h  far_l
+# Groups from the centre outward: units per side, parallel strings, the edge of the group where
+# each string takes its tap, and far-end net per side. Every group is mirrored about the centre,
+# but an odd count on both sides leaves one split pair at the group's inner edge. Ri1 goes first,
+# so that pair sits at the centre.
+#   group  canh canl  strings  tap    far_h  far_l
 set groups {
-    {ri1   11   11    1        vss    vref_sw}
-    {rt     6    6    1        canh   canl}
-    {rb     6    6    2        vss    vss}
-    {ri2   72   72    1        vss    vhys}
+    {ri1   11   11    1        outer  vss    vref_sw}
+    {rt     6    6    1        outer  canh   canl}
+    {rb     6    6    2        outer  vss    vss}
+    {ri2   72   72    1        inner  vss    vhys}
 }
 set taps {h taph l tapl}
 set dummies 1
@@ -84,7 +85,11 @@ set columns [concat [lreverse $left_slots] $right_slots]
 set centre [llength $left_slots]
 set column_count [llength $columns]
 
-# Strings: units joined left to right, each tap end in the top channel
+# Strings, each starting at its tap on top of its first unit, so every tap is in the top channel.
+# With the tap at the outer edge a string runs left to right, or inward from the array edge when
+# it lies right of the centre. With the tap at the inner edge it runs outward on both sides, and
+# its link across the centre starts at the array's left end. Ri2 is drawn that way: with an even
+# count per side its link runs in the top channel, where it would pass under the inner groups' taps.
 set top_net {}
 set bottom_net {}
 set instance_name {}
@@ -94,7 +99,7 @@ for {set column 0} {$column < $column_count} {incr column} {
     lappend instance_name dummy_$column
 }
 foreach group $groups {
-    lassign $group name count_h count_l strings far_h far_l
+    lassign $group name count_h count_l strings tap_edge far_h far_l
     foreach side {h l} count [list $count_h $count_l] far [list $far_h $far_l] {
         if {$count % $strings} {
             error "$name$side: $count units do not split into $strings strings"
@@ -105,29 +110,24 @@ foreach group $groups {
         }
         set length [expr {$count / $strings}]
         for {set string 0} {$string < $strings} {incr string} {
-            set chain [lrange $units [expr {$string * $length}] [expr {($string + 1) * $length - 1}]]
-            set first [lindex $chain 0]
-            set last [lindex $chain end]
-            if {$last < $centre} {
-                set tap_left 0
-            } elseif {$first >= $centre} {
-                set tap_left 1
-            } else {
-                set tap_left [expr {$side eq "h"}]
+            set members [lrange $units [expr {$string * $length}] [expr {($string + 1) * $length - 1}]]
+            set left {}
+            set right {}
+            foreach column $members {
+                if {$column < $centre} {lappend left $column} else {lappend right $column}
             }
-            set tap [dict get $taps $side]
-            if {$tap_left} {
-                set ends [list $tap $far]
-                set entry top
-            } else {
-                set ends [list $far $tap]
-                set entry [expr {$length % 2 ? "bottom" : "top"}]
+            if {$tap_edge eq "inner"} {
+                set left [lreverse $left]
+            } elseif {![llength $left]} {
+                set right [lreverse $right]
             }
+            set chain [concat $left $right]
             set label [expr {$strings > 1 ? "$name$side[string index abcdefgh $string]" : "$name$side"}]
-            set previous [lindex $ends 0]
+            set previous [dict get $taps $side]
+            set entry top
             for {set position 0} {$position < $length} {incr position} {
                 set column [lindex $chain $position]
-                set next [expr {$position == $length - 1 ? [lindex $ends 1] : "${label}_$position"}]
+                set next [expr {$position == $length - 1 ? $far : "${label}_$position"}]
                 if {$entry eq "top"} {
                     lset top_net $column $previous
                     lset bottom_net $column $next
@@ -144,19 +144,8 @@ foreach group $groups {
     }
 }
 
-# Tracks per channel, assigned from the left edge
-foreach channel {top bottom} {
-    set spans [dict create]
-    set nets [set ${channel}_net]
-    for {set column 0} {$column < $column_count} {incr column} {
-        set net [lindex $nets $column]
-        if {$net eq "vss"} continue
-        if {[dict exists $spans $net]} {
-            dict set spans $net [list [lindex [dict get $spans $net] 0] $column]
-        } else {
-            dict set spans $net [list $column $column]
-        }
-    }
+# Track packing from the left edge
+proc pack {spans} {
     set order [lsort -integer -index 1 [lmap net [dict keys $spans] {
         list $net [lindex [dict get $spans $net] 0]
     }]]
@@ -174,14 +163,61 @@ foreach channel {top bottom} {
         lset track_ends $track [lindex [dict get $spans $net] 1]
         dict set track_of $net $track
     }
+    return [list $track_of [llength $track_ends]]
+}
+
+# Pin spans per channel
+foreach channel {top bottom} {
+    set spans [dict create]
+    set nets [set ${channel}_net]
+    for {set column 0} {$column < $column_count} {incr column} {
+        set net [lindex $nets $column]
+        if {$net eq "vss"} continue
+        if {[dict exists $spans $net]} {
+            dict set spans $net [list [lindex [dict get $spans $net] 0] $column]
+        } else {
+            dict set spans $net [list $column $column]
+        }
+    }
     set ${channel}_spans $spans
-    set ${channel}_tracks $track_of
-    set ${channel}_track_count [llength $track_ends]
 }
 foreach net [dict keys $top_spans] {
     if {[dict exists $bottom_spans $net]} {
         error "net $net has pins in both channels"
     }
+}
+lassign [pack $bottom_spans] bottom_tracks bottom_track_count
+
+# Tap tracks sit between vss shields, above the nets that stay clear of the tap columns. A net
+# that passes over a tap column goes above the taps instead, so no tap stub crosses it. We keep
+# the taps this clean because vhys steps by 1.2 V when IDLE changes, and a CANL Ri2 wire beside
+# taph kicks it against the decision long before the string's own feedback reaches tapl.
+set tap_nets [dict values $taps]
+set tap_columns {}
+for {set column 0} {$column < $column_count} {incr column} {
+    if {[lindex $top_net $column] in $tap_nets} {lappend tap_columns $column}
+}
+set below [dict create]
+set above [dict create]
+dict for {net span} $top_spans {
+    if {$net in $tap_nets} continue
+    lassign $span start stop
+    set zone below
+    foreach column $tap_columns {
+        if {$column >= $start && $column <= $stop} {set zone above}
+    }
+    dict set $zone $net $span
+}
+lassign [pack $below] top_tracks track
+set shield_tracks [list $track]
+foreach net $tap_nets {
+    dict set top_tracks $net [incr track]
+    lappend shield_tracks [incr track]
+}
+lassign [pack $above] above_tracks above_count
+set top_track_count [expr {$track + 1 + $above_count}]
+dict for {net above_track} $above_tracks {
+    dict set top_tracks $net [expr {$track + 1 + $above_track}]
 }
 
 # Floor plan
@@ -286,6 +322,18 @@ foreach channel {top bottom} sign {1 -1} {
             dict set port_rects $net [list metal2 $x1 $y1 $x2 $y2]
         }
     }
+}
+
+# Tap shields across the whole channel, tied to the ring's sides
+set top_edge [expr {$row_y + $unit_half_height}]
+set tie_x [expr {($ring_edge + $ring_band) / 2}]
+foreach shield $shield_tracks {
+    set track_y [expr {$top_edge + $track_offset + $shield * $track_pitch}]
+    set y1 [expr {$track_y - $half_wire}]
+    set y2 [expr {$track_y + $half_wire}]
+    rect metal2 [expr {$tie_x - $half_wire}] $y1 [expr {$width - $tie_x + $half_wire}] $y2
+    rect via1 [expr {$tie_x - $half_wire}] $y1 [expr {$tie_x + $half_wire}] $y2
+    rect via1 [expr {$width - $tie_x - $half_wire}] $y1 [expr {$width - $tie_x + $half_wire}] $y2
 }
 dict set port_rects vss [list metal1 $ring_edge $ring_edge $outer_x $ring_band]
 
