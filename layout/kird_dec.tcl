@@ -7,8 +7,7 @@ set finger_table {
     input_finger   sky130_fd_pr__pfet_01v8_lvt   4     2     top
     load_finger    sky130_fd_pr__nfet_01v8       1     2     bottom
     cross_finger   sky130_fd_pr__nfet_01v8       1.05  2     bottom
-    output_finger  sky130_fd_pr__nfet_01v8       0.5   2     bottom
-    mirror_p       sky130_fd_pr__pfet_01v8       1     0.5   top
+    mirror_p       sky130_fd_pr__pfet_01v8       2     0.5   top
     logic_p        sky130_fd_pr__pfet_01v8       1     0.15  top
     logic_n        sky130_fd_pr__nfet_01v8       1     0.15  top
     logic_n_half   sky130_fd_pr__nfet_01v8       0.5   0.15  top
@@ -25,9 +24,9 @@ set load_lower {dummy M8 M4 M6 M5 M3 M7 dummy}
 # Pitches and wire sizes (um)
 set tail_pitch   4.9
 set finger_pitch 2.9
-set logic_pitch  2.0
 set track_pitch  0.56
 set track_width  0.38
+set narrow_track 0.14
 set strip_width  0.23
 set rail_width   0.6
 
@@ -82,8 +81,17 @@ proc label_at {name layer x y} {
     label $name c $layer
 }
 
-proc track {y x1 x2} {
-    hbar m2 $y $x1 $x2 $::track_width
+proc track {y x1 x2 {width {}}} {
+    if {$width eq {}} {
+        set width $::track_width
+    }
+    hbar m2 $y $x1 $x2 $width
+}
+
+# Channel L's tracks are drawn last, only as long as the columns on them need
+proc logic_column {net x y_from} {
+    column $x $y_from $::track(l,$net)
+    lappend ::reach($net) $x
 }
 
 # A first-metal column from a terminal down or up to a track, with its via
@@ -93,7 +101,7 @@ proc column {x y_from y_track} {
 }
 
 proc riser {x y1 y2} {
-    vbar m3 $x $y1 $y2 0.4
+    vbar m3 $x $y1 $y2 0.3
     via2 $x $y1
     via2 $x $y2
 }
@@ -225,24 +233,31 @@ set symmetry_y  [expr {$channel_c - 1.5 * $track_pitch}]
 set lower_row_y [expr {2 * $symmetry_y - $upper_row_y}]
 set lower_vss_y [expr {2 * $symmetry_y - $upper_vss_y}]
 
-set logic_p_y   -1.3
-set channel_l   -2.6
+set logic_p_y   -6.0
+set channel_l   -6.76
 set logic_n_y   [expr {$upper_vss_y + 1.2}]
-set stack_top_y [expr {$logic_n_y + 1.1}]
 set hys_p_y     [expr {$lower_vss_y + 1.18}]
 
-proc track_y {first index} {
-    return [expr {$first - $index * $::track_pitch}]
-}
+set pocket_top    -11.43
+set pocket_tap_y  -11.88
+set pocket_row_y  -12.95
+set pocket_bottom -13.7
+set nand_top_y    -14.45
+set nand_bottom_y [expr {$nand_top_y - 1.1}]
+set ybn_link_y    -14.1
 
 # Track order in each channel
+# Channel C's tracks are spread out between the gate contacts of the two rows to cut
+# their coupling. The rows stay where the standard pitch puts them.
+set channel_c_pitch 0.68
 set channel_a_nets {vbp tail inp inn}
 set channel_c_nets {ym xa xb y}
-set channel_l_nets {ym y ybn en out en_n vhys}
-foreach {channel first} [list a $channel_a c $channel_c l $channel_l] {
+set channel_l_nets {en ybn out en_n vhys}
+foreach {channel first pitch} [list a $channel_a $track_pitch \
+        c [expr {$symmetry_y + 1.5 * $channel_c_pitch}] $channel_c_pitch l $channel_l $track_pitch] {
     set index 0
     foreach net [set channel_${channel}_nets] {
-        set track($channel,$net) [track_y $first $index]
+        set track($channel,$net) [expr {$first - $index * $pitch}]
         incr index
     }
 }
@@ -252,10 +267,12 @@ set block_left   -12.35
 set well_edge    10.8
 set vdda_spine_x 10.3
 set vss_spine_x  12.1
-set logic_x      12.4
 set block_right  21.1
 set well_bottom  -10.3
-set logic_well_bottom -2.1
+set logic_well_bottom -6.6
+set pocket_left  12.55
+set pocket_right 20.3
+set nand_x       13.7
 
 # Wells and taps
 
@@ -267,7 +284,16 @@ foreach side {-1 1} {
     tap p [expr {$side * $vss_spine_x}] $upper_vss_y [expr {$side * $vss_spine_x}] $lower_vss_y 0.6
 }
 tap p $block_left $upper_vss_y 20.2 $upper_vss_y
-tap p $block_left $lower_vss_y [expr {-$block_left}] $lower_vss_y
+tap p $block_left $lower_vss_y 15.0 $lower_vss_y
+
+# The mirror and the NAND's pull-up on y sit in a well of their own beside channel C.
+# Its tap takes vdda on second metal from the foot of the right spine.
+rect nwell $pocket_left $pocket_top $pocket_right $pocket_bottom
+tap n [expr {$pocket_left + 0.2}] $pocket_tap_y [expr {$pocket_right - 0.2}] $pocket_tap_y
+via1 $vdda_spine_x -9.85
+vbar m2 $vdda_spine_x -9.85 $pocket_tap_y 0.3
+hbar m2 $pocket_tap_y $vdda_spine_x 13.1 0.3
+via1 13.1 $pocket_tap_y
 
 # Tail current source
 
@@ -325,7 +351,7 @@ track $track(a,inn) $block_left 4.6
 # device has one finger in each row, and its drain on the left strip above and the right below.
 
 set finger_cell {M3 load_finger M4 load_finger M5 cross_finger M6 cross_finger \
-    M7 output_finger M8 output_finger dummy load_finger}
+    M7 load_finger M8 load_finger dummy load_finger}
 set finger_nets {M3 {xa xa} M4 {xb xb} M5 {xa xb} M6 {xb xa} M7 {ym xa} M8 {y xb}}
 
 foreach {row orient row_y vss_y drain_side source_side gate_shift} [list \
@@ -360,66 +386,58 @@ foreach {row orient row_y vss_y drain_side source_side gate_shift} [list \
         incr index
     }
 }
-track $track(c,xa) -8.6 8.6
-track $track(c,xb) -8.6 8.6
-track $track(c,ym) -8.6 13.7
-track $track(c,y) -8.6 13.7
+track $track(c,xa) -7.8 7.8 $narrow_track
+track $track(c,xb) -7.8 7.8 $narrow_track
 
-# Mirror, NAND, output inverter and clamp
+# Mirror and NAND inputs beside channel C
 
-set logic_p_row {M9 mirror_p {ym ym} M10 mirror_p {y ym} MNANDP1 logic_p {ybn y} \
-    MNANDP2 logic_p {ybn en} MOUTP logic_p {out ybn}}
-set index 0
-foreach {device cell nets} $logic_p_row {
-    set x [expr {$logic_x + $index * $logic_pitch}]
-    place $device $cell 270 $x $logic_p_y
-    lassign $nets drain_net gate_net
+set pocket_row {M9 mirror_p 14.05 M10 mirror_p 16.95 MNANDP1 logic_p 19.45}
+foreach {device cell x} $pocket_row {
+    place $device $cell 270 $x $pocket_row_y
     lassign [terminal $device right] source_x source_y
-    lassign [terminal $device left] drain_x drain_y
-    lassign [terminal $device gate] gate_x gate_y
-    rect m1 [expr {$x - 0.2}] $source_y [expr {$x + 0.2}] $vdda_y
-    column $drain_x $drain_y $track(l,$drain_net)
-    column $gate_x $gate_y $track(l,$gate_net)
-    incr index
+    rect m1 [expr {$x - 0.2}] $source_y [expr {$x + 0.2}] $pocket_tap_y
 }
 
+# ym joins the diode's gate and drain and M10's gate along the drain strip
+lassign [terminal M9 gate] diode_gate_x gate_y
+lassign [terminal M9 left] x drain_y
+lassign [terminal M10 gate] x10 gate_y
+vbar m1 $diode_gate_x $gate_y $track(c,ym) $strip_width
+vbar m1 $x10 $gate_y $drain_y $strip_width
+hbar m1 $drain_y $diode_gate_x $x10 $strip_width
+via1 $diode_gate_x $track(c,ym)
+track $track(c,ym) -8.6 [expr {$diode_gate_x + 0.13}] $narrow_track
+
+# y runs along M10's drain strip to MNANDP1's gate, and drops to channel C near its left end
+lassign [terminal M10 left] x drain_y
+lassign [terminal MNANDP1 gate] gate_x gate_y
+hbar m1 $drain_y $x $gate_x $strip_width
+vbar m1 $gate_x $gate_y $drain_y $strip_width
+set y_drop_x [expr {$x - 0.55}]
+column $y_drop_x $drain_y $track(c,y)
+track $track(c,y) -8.6 [expr {$y_drop_x + 0.13}] $narrow_track
+
 # The NAND pull-down is a stack: MNANDN1 above, MNANDN2 turned round below it so that
-# its gate contact rises on the side away from MNANDN1's.
-set stack_x [expr {$logic_x + 0.6}]
-place MNANDN1 logic_n 270 $stack_x $stack_top_y
-place MNANDN2 logic_n 90 $stack_x $logic_n_y
-lassign [terminal MNANDN1 right] x y
-column $x $y $track(l,ybn)
+# its gate contact sits on the side away from MNANDN1's.
+place MNANDN1 logic_n 270 $nand_x $nand_top_y
+place MNANDN2 logic_n 90 $nand_x $nand_bottom_y
+
+# MNANDN1's gate drops to y a little to the left, clear of MNANDN2's drain strip
 lassign [terminal MNANDN1 gate] x y
-column $x $y $track(l,y)
+hbar m1 $y [expr {$x - 0.2}] $x $strip_width
+column [expr {$x - 0.2}] $y $track(c,y)
+
 lassign [terminal MNANDN1 left] x top_y
 lassign [terminal MNANDN2 left] x bottom_y
 rect m1 [expr {$x - 0.2}] $top_y [expr {$x + 0.2}] $bottom_y
-lassign [terminal MNANDN2 gate] x y
-column $x $y $track(l,en)
 lassign [terminal MNANDN2 right] x y
-rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $upper_vss_y
+rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $lower_vss_y
 
-set logic_n_row {MOUTN logic_n_half 2.6 {out ybn} MCLAMP logic_n_half 4.1 {out en_n} \
-    MHYSN hys_n 7.1 {vhys ybn}}
-foreach {device cell offset nets} $logic_n_row {
-    set x [expr {$logic_x + $offset}]
-    place $device $cell 270 $x $logic_n_y
-    lassign $nets drain_net gate_net
-    lassign [terminal $device right] drain_x drain_y
-    lassign [terminal $device left] source_x source_y
-    lassign [terminal $device gate] gate_x gate_y
-    rect m1 [expr {$x - 0.2}] $source_y [expr {$x + 0.2}] $upper_vss_y
-    column $drain_x $drain_y $track(l,$drain_net)
-    column $gate_x $gate_y $track(l,$gate_net)
-}
-foreach net $channel_l_nets {
-    track $track(l,$net) 11.4 $block_right
-}
-
-# Second-stage outputs up to the mirror
-riser 12.8 $track(c,ym) $track(l,ym)
-riser 13.5 $track(c,y) $track(l,y)
+lassign [terminal MNANDN2 gate] x y
+set en_foot_y [expr {$nand_bottom_y - 0.65}]
+column $x $y $en_foot_y
+riser $x $en_foot_y $track(l,en)
+lappend reach(en) $x
 
 # Hysteresis switch in its own well on vref_sw
 
@@ -435,10 +453,61 @@ lassign [terminal MHYSP right] x y
 vbar m1 $x $y $stack_y $strip_width
 via1 $x $stack_y
 riser $x $stack_y $track(l,vhys)
-lassign [terminal MHYSP gate] x y
-vbar m1 $x $y $stack_y $strip_width
-via1 $x $stack_y
-riser $x $stack_y $track(l,ybn)
+lappend reach(vhys) $x
+
+# ybn below the mirror on second metal, up to channel L on third
+set ybn_ends {}
+lassign [terminal MNANDN1 right] x y
+via1 $x $ybn_link_y
+lappend ybn_ends $x
+foreach device {MNANDP1 MHYSP} which {left gate} {
+    lassign [terminal $device $which] x y
+    column $x $y $ybn_link_y
+    lappend ybn_ends $x
+}
+hbar m2 $ybn_link_y [expr {[::tcl::mathfunc::min {*}$ybn_ends] - 0.13}] \
+    [expr {[::tcl::mathfunc::max {*}$ybn_ends] + 0.13}] 0.26
+# The riser sits where its via pads keep clear of the others on both narrow lines
+set ybn_riser_x 15.25
+riser $ybn_riser_x $ybn_link_y $track(l,ybn)
+lappend reach(ybn) $ybn_riser_x
+
+# Output inverter, clamp, hysteresis pull-down and the NAND's en pull-up, about channel L
+
+set logic_p_row {MNANDP2 16.2 {ybn en} MOUTP 18.2 {out ybn}}
+foreach {device x nets} $logic_p_row {
+    place $device logic_p 270 $x $logic_p_y
+    lassign $nets drain_net gate_net
+    lassign [terminal $device right] source_x source_y
+    lassign [terminal $device left] drain_x drain_y
+    lassign [terminal $device gate] gate_x gate_y
+    rect m1 [expr {$x - 0.2}] $source_y [expr {$x + 0.2}] $vdda_y
+    logic_column $drain_net $drain_x $drain_y
+    logic_column $gate_net $gate_x $gate_y
+}
+
+set logic_n_row {MHYSN hys_n 15.6 {vhys ybn} MOUTN logic_n_half 17.4 {out ybn} \
+    MCLAMP logic_n_half 19.0 {out en_n}}
+foreach {device cell x nets} $logic_n_row {
+    place $device $cell 270 $x $logic_n_y
+    lassign $nets drain_net gate_net
+    lassign [terminal $device right] drain_x drain_y
+    lassign [terminal $device left] source_x source_y
+    lassign [terminal $device gate] gate_x gate_y
+    rect m1 [expr {$x - 0.2}] $source_y [expr {$x + 0.2}] $upper_vss_y
+    logic_column $drain_net $drain_x $drain_y
+    logic_column $gate_net $gate_x $gate_y
+}
+
+# Ports run on to the right edge
+foreach net $channel_l_nets {
+    set right [expr {[::tcl::mathfunc::max {*}$reach($net)] + 0.2}]
+    if {$net ne "ybn"} {
+        set right $block_right
+    }
+    set left [expr {[::tcl::mathfunc::min {*}$reach($net)] - 0.2}]
+    track $track(l,$net) $left $right $narrow_track
+}
 
 # Ports and inner nets
 
@@ -452,8 +521,8 @@ label_at en m2 20.8 $track(l,en)
 label_at en_n m2 20.8 $track(l,en_n)
 label_at out m2 20.8 $track(l,out)
 label_at vhys m2 20.8 $track(l,vhys)
-label_at xa m2 -8.0 $track(c,xa)
-label_at xb m2 8.0 $track(c,xb)
+label_at xa m2 -7.0 $track(c,xa)
+label_at xb m2 7.0 $track(c,xb)
 
 select top cell
 puts "kird_dec bounding box (um): [lmap value [box values] {expr {$value / 200.0}}]"

@@ -62,26 +62,27 @@ C {devices/lab_pin.sym} 180 -200 0 0 {name=l26 lab=xa}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l28 lab=vss}
 T {Matched to M5} 250 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M7 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M7 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l29 lab=ym}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l30 lab=xa}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l32 lab=vss}
-T {Half of M3, so the output branch
-takes at most half the tail} 1050 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=M8 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Equal to M3: the branch current
+slews the wiring on ym and y fast
+enough at ss, -40 C} 1050 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=M8 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l33 lab=y}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l34 lab=xb}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l36 lab=vss}
-T {Half of M4, matched to M7} 1450 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Equal to M4, matched to M7} 1450 -245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -530 0 0 {name=l37 lab=vdda}
 C {devices/lab_pin.sym} 980 -500 0 0 {name=l38 lab=ym}
 C {devices/lab_pin.sym} 1020 -470 0 0 {name=l39 lab=ym}
 C {devices/lab_pin.sym} 1020 -500 0 0 {name=l40 lab=vdda}
-T {Mirror diode, small for speed} 1050 -545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -500 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Mirror diode, scaled with M7} 1050 -545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -500 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -530 0 0 {name=l41 lab=vdda}
 C {devices/lab_pin.sym} 1380 -500 0 0 {name=l42 lab=ym}
 C {devices/lab_pin.sym} 1420 -470 0 0 {name=l43 lab=y}
