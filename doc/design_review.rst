@@ -5,7 +5,8 @@ The plan was read by reviewers who had no part in it and who had only the
 requirements and the plan. Each finding below comes with a case that fails,
 worked by hand from the kit's model files. The plan was fixed for every one of
 them before design work began, and no limit of the specification was eased. A
-second reading of the plan added case 10.
+second reading of the plan added case 10, and a reading of the first whole
+circuit added cases 11 to 13.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +106,28 @@ second reading of the plan added case 10.
        peaked at 23 nA and decayed, so the keeper holds the zero state against
        the fast step.
      - bias_start (benches/startup.spice) and the fault startup_tied_off
+   * - 11
+     - The noise bench takes its output at the preamplifier, so the decision
+       stage's noise, divided only by a preamplifier gain of about 7 and by
+       the attenuation, is outside the noise rows.
+     - threatens the noise rows
+     - The bench takes the noise at the decision stage's latch, on a copy of
+       the chain biased from the macro with the latch held at balance by a
+       noiseless resistor (doc/design_notes.md). The stretch row then held by
+       0.6 uV, so the preamplifier's tail went to 12 units and its loads to 6.
+     - noise and noise_stretch (benches/noise.spice); tests/test_benches.py
+   * - 12
+     - The crossings (ss with low resistors at -40 C and 1.98 V, ff with high
+       resistors at 125 C and 1.62 V) were run without mismatch, so the trip
+       rows' 3 sigma there was unknown.
+     - open
+     - The trip bench runs at both crossings over 30 samples at both ends of
+       the common-mode range, recorded in doc/crossings.md.
+     - ``make crossings`` (doc/crossings.md)
+   * - 13
+     - kird_dec had a vbn port that it did not use, and kird_bias spent about
+       0.5 uA on a branch to make it.
+     - power, clarity
+     - The port, the branch (MP3, MN3) and its wire load are removed. The
+       start-up bench reads the unit current in MP2A instead.
+     - supply_current; bias_start

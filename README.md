@@ -1,6 +1,6 @@
 # KIRD, a CAN bus idle detector for SKY130
 
-KIRD is a SKY130 hard macro that raises IDLE while a CAN bus is recessive, so that a bus-powered sensor node can harvest energy from the bus only while the bus is idle. IDLE asserts when the bus differential falls below the falling trip and releases when it rises above the rising trip. Both trips are ratios of identical res_high_po units times a 1.2 V reference, so the window needs no trim and does not move with device currents, temperature or the absolute resistor value. The macro draws about 9 uA from a 1.62 to 1.98 V supply and runs from -40 to 125 C.
+KIRD is a SKY130 hard macro that raises IDLE while a CAN bus is recessive, so that a bus-powered sensor node can harvest energy from the bus only while the bus is idle. IDLE asserts when the bus differential falls below the falling trip and releases when it rises above the rising trip. Both trips are ratios of identical res_high_po units times a 1.2 V reference, so the window needs no trim and does not move with device currents, temperature or the absolute resistor value. The macro draws about 12 uA from a 1.62 to 1.98 V supply and runs from -40 to 125 C.
 
 ```
              Rt      taph
@@ -19,46 +19,58 @@ KIRD is a SKY130 hard macro that raises IDLE while a CAN bus is recessive, so th
 
 The attenuator brings both lines down by 0.178 and adds the trip offset as a current from vref_sw through Ri1. The decision stage moves Ri2 between vref_sw and ground, so the hysteresis is a resistor ratio too. With Rt = 6, Ri1 = 11 and Ri2 = 72 units of about 25 kOhm, the falling trip is Vref Rt/Ri1 = 0.655 V and the rising trip adds Vref Rt/Ri2 = 0.100 V.
 
+## Layout
+
+The attenuator, the preamplifier and the decision stage are drawn by Magic Tcl scripts in layout/, which place the PDK's generated devices and draw every wire themselves. `make layout` writes their GDS to build/layout. Each block has its own sign-off configuration (signoff/kird_att.toml, kird_pre.toml, kird_dec.toml) with DRC, LVS and one row of its own on the extracted netlist, and the macro's configuration simulates the same extracted netlists.
+
+| Block | Size | Matching | Own row | Worst (extracted) |
+|---|---|---|---|---|
+| kird_att | 287 x 89 um | 190 units and two dummies in one row of one orientation. The CANH and CANL units of each group alternate and every group is mirrored about the centre. The tap tracks run between vss shields, clear of the other side's moving nets. | falling trip of the attenuator alone, 0.635 to 0.675 V, mean ± 3σ of 30 samples | 0.6398 V (ss_cold, Vcm 3.0 V) |
+| kird_pre | 121 x 22 um | input pair as ABBA ABBA fingers with end dummies, tail units in two rows on either side, load strings interleaved with end dummies | differential gain at least 5 | 5.58 (ff_hot) |
+| kird_dec | 34 x 19 um | input pair ABBA with end dummies; diode, cross-coupled and output loads common-centroid in two mirrored rows | hysteresis at its input, 1 to 6 mV | 1.39 mV (ff_hot) |
+
+The block rows come from `signoff run signoff/kird_BLOCK.toml`, which passes for all three. Pictures of the layouts are in doc/ (kird_att_layout.png, kird_pre_layout.png, kird_dec_layout.png), written by scripts/layout_png.py through `make layout-pictures`.
+
 ## Results
 
-The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md), on the schematic netlists of every block: no block is drawn yet, so no figure comes from an extracted layout. Each row is judged at tt, ss_cold (ss, res high, 1.62 V, -40 C) and ff_hot (ff, res low, 1.98 V, 125 C) unless it names fewer corners, and the trip rows over 30 fixed-seed mismatch samples at both ends of the common-mode range. The model, the logic bench and the flow are not built yet and are on the list of open items.
+The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md). kird_att, kird_pre and kird_dec are simulated on their extracted netlists (Magic, capacitance only), and kird_bias, kird_pwr and the kit cells of kird_ctrl on their schematics, so the column View reads "extracted core". signoff labels these rows "on the schematic" because two blocks stay schematic, as the specification allows. Each row is judged at tt, ss_cold (ss, res high, 1.62 V, -40 C) and ff_hot (ff, res low, 1.98 V, 125 C) unless it names fewer corners, and the trip rows over 30 fixed-seed mismatch samples at both ends of the common-mode range. The noise rows take the bus-referred noise of the whole chain up to the decision stage's latch (benches/noise.spice). The model, the logic bench and the flow are not built yet and are on the list of open items.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Rising trip (IDLE releases), mean ± 3σ of 30 samples | ≥ 0.6 and ≤ 0.9 V | 0.78908 V | ss_cold vcm=3.0 | met (schematic) |
-| Falling trip (IDLE asserts), mean ± 3σ of 30 samples | ≥ 0.5 and ≤ 0.8 V | 0.6146 V | ss_cold vcm=2.0 | met (schematic) |
-| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 96.139 mV | ss_cold vcm=3.0 | met (schematic) |
-| Bus-referred noise, 10 Hz to 1 MHz | ≤ 500 uV | 293.22 uV | ss_cold temp=125 | met (schematic) |
-| Bus-referred noise (stretch) | ≤ 300 uV | 293.22 uV | ss_cold temp=125 | met (schematic), stretch |
-| Delay, 0 to 2 V step to IDLE release | ≤ 150 ns | 52.055 ns | ss_cold vcm=3.0 | met (schematic) |
-| Delay, 2 to 0 V step to IDLE assertion | ≤ 150 ns | 68.314 ns | ss_cold vcm=3.0 | met (schematic) |
-| Active supply current | ≤ 40 uA | 9.4243 uA | tt | met (schematic) |
-| Power-down supply current | ≤ 1000 nA | 8.5527 nA | ff_hot | met (schematic) |
-| Power-down supply current (stretch) | ≤ 200 nA | 8.5527 nA | ff_hot | met (schematic), stretch |
-| Wake-up to a valid IDLE | ≤ 5000 ns | 3275.7 ns | ss_cold vdd=1.98 | met (schematic) |
-| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0045218 % | tt vdd=1.98 | met (schematic) |
-| Reference start-up from PD release | ≤ 2000 ns | 1218.4 ns | ss_cold | met (schematic) |
-| Input resistance of each line | ≥ 100 kOhm | 153.22 kOhm | ff_hot temp=-40 | met (schematic) |
-| Tap voltage with both lines at 5 V | ≤ 1.62 V | 1.022 V | ss_cold | met (schematic) |
-| CAN pattern errors, typical corner | ≤ 0 | 0 | tt 83.33 kbit/s vcm=2.0 | met (schematic) |
-| CAN pattern errors, every corner | ≤ 0 | 0 | tt 83.33 kbit/s vcm=2.0 | met (schematic) |
-| Model against transistors, rising trip | ≤ 20 mV | not measured |  | open: not built yet |
-| False-toggle rate (model, stretch) | printed only, 1/s | not measured |  | open: not built yet, stretch |
-| Logic bench failures | ≤ 0 | not measured |  | open: not built yet |
-| Unknown outputs after reset | ≤ 0 | not measured |  | open: not built yet |
-| Flow setup slack | ≥ 0 ns | not measured |  | open: not built yet |
-| Flow hold slack | ≥ 0 ns | not measured |  | open: not built yet |
-| Flow violations | ≤ 0 | not measured |  | open: not built yet |
+| Row | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|
+| Rising trip (IDLE releases), mean ± 3σ of 30 samples | ≥ 0.6 and ≤ 0.9 V | 0.7896 V | ss_cold vcm=3.0 | extracted core | met |
+| Falling trip (IDLE asserts), mean ± 3σ of 30 samples | ≥ 0.5 and ≤ 0.8 V | 0.6851 V | ss_cold vcm=3.0 | extracted core | met |
+| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 98.12 mV | ff_hot vcm=2.0 | extracted core | met |
+| Bus-referred noise, 10 Hz to 1 MHz | ≤ 500 uV | 287.2 uV | ss_cold temp=125 | extracted core | met |
+| Bus-referred noise (stretch) | ≤ 300 uV | 287.2 uV | ss_cold temp=125 | extracted core | met, stretch |
+| Delay, 0 to 2 V step to IDLE release | ≤ 150 ns | 66.1 ns | ss_cold vcm=3.0 | extracted core | met |
+| Delay, 2 to 0 V step to IDLE assertion | ≤ 150 ns | 86.3 ns | ss_cold vcm=3.0 | extracted core | met |
+| Active supply current | ≤ 40 uA | 12.0 uA | tt | extracted core | met |
+| Power-down supply current | ≤ 1000 nA | 8.55 nA | ff_hot | extracted core | met |
+| Power-down supply current (stretch) | ≤ 200 nA | 8.55 nA | ff_hot | extracted core | met, stretch |
+| Wake-up to a valid IDLE | ≤ 5000 ns | 3290 ns | ss_cold vdd=1.98 | extracted core | met |
+| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0041 % | tt vdd=1.98 | extracted core | met |
+| Reference start-up from PD release | ≤ 2000 ns | 875 ns | ss_cold | extracted core | met |
+| Input resistance of each line | ≥ 100 kOhm | 153.2 kOhm | ff_hot temp=-40 | extracted core | met |
+| Tap voltage with both lines at 5 V | ≤ 1.62 V | 1.022 V | ss_cold | extracted core | met |
+| CAN pattern errors, typical corner | ≤ 0 | 0 | tt, both rates, every common mode | extracted core | met |
+| CAN pattern errors, every corner | ≤ 0 | 0 | every corner, rate and common mode | extracted core | met |
+| Model against transistors, rising trip | ≤ 20 mV | not measured |  |  | open: not built yet |
+| False-toggle rate (model, stretch) | printed only, 1/s | not measured |  |  | open: not built yet, stretch |
+| Logic bench failures | ≤ 0 | not measured |  |  | open: not built yet |
+| Unknown outputs after reset | ≤ 0 | not measured |  |  | open: not built yet |
+| Flow setup slack | ≥ 0 ns | not measured |  |  | open: not built yet |
+| Flow hold slack | ≥ 0 ns | not measured |  |  | open: not built yet |
+| Flow violations | ≤ 0 | not measured |  |  | open: not built yet |
 
-The supply and power-down rows are judged at one corner each, as the specification states them. Both benches were also run at all three corners with `signoff sim signoff/kird.toml supply powerdown --corner tt,ss_cold,ff_hot` (schematic):
+The supply and power-down rows are judged at one corner each, as the specification states them. Both benches were also run at all three corners with `signoff sim signoff/kird.toml supply powerdown --corner tt,ss_cold,ff_hot` (extracted core):
 
 | Corner | Active supply current, recessive / dominant / 1 Mbit/s pattern | Power-down supply current |
 |---|---|---|
-| tt | 9.42 / 8.50 / 9.07 uA | 0.04 nA |
-| ss_cold | 6.45 / 5.90 / 6.23 uA | 0.02 nA |
-| ff_hot | 14.87 / 13.09 / 14.18 uA | 8.6 nA |
+| tt | 12.00 / 10.00 / 11.13 uA | 0.04 nA |
+| ss_cold | 8.29 / 6.94 / 7.70 uA | 0.02 nA |
+| ff_hot | 18.54 / 15.31 / 17.18 uA | 8.6 nA |
 
-The benches at the crossings of the corners (slow transistors with low resistors, fast transistors with high resistors) are in doc/crossings.md.
+The benches at the crossings of the corners (slow transistors with low resistors, fast transistors with high resistors), with the trips over mismatch, are in doc/crossings.md.
 
 ## Pins
 
@@ -72,7 +84,7 @@ The benches at the crossings of the corners (slow transistors with low resistors
 
 ## Getting started
 
-Two commands set up a fresh machine. The first builds the leaf netlists and the control logic, and runs the 20-bit CAN pattern at the typical corner at both data rates and every common mode, printing its bit errors:
+Two commands set up a fresh machine. The first builds the leaf netlists, the control logic and the layouts, and runs the 20-bit CAN pattern at the typical corner at both data rates and every common mode, printing its bit errors:
 
     make demo
 
@@ -84,19 +96,20 @@ CI runs `.ci/run`, which installs what the project uses and then runs `make test
 
 ## Tools
 
-The project needs ngspice, xschem, Yosys and the SKY130 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/kird.toml` builds nothing itself: it runs the project's benches at the typical, slow-cold and fast-hot corners, with a fixed-seed mismatch run for the trip rows, and holds each figure to the specification's limits in signoff/kird.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints.
+The project needs ngspice, xschem, Yosys, Magic, Netgen, KLayout and the SKY130 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the machine. The layout pictures need a Python with the klayout module (PYTHON_EXE). `signoff run signoff/kird.toml` builds nothing itself: it runs the project's benches at the typical, slow-cold and fast-hot corners, with a fixed-seed mismatch run for the trip rows, and holds each figure to the specification's limits in signoff/kird.limits.toml. For a drawn block (signoff/kird_att.toml, kird_pre.toml, kird_dec.toml) it also runs DRC and LVS and extracts the netlist that the benches simulate. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: kird_att, kird_bias, kird_pre, kird_dec, kird_pwr |
-| spice/kird.spice | top level, with estimated wire loads between the blocks |
+| layout/ | Magic scripts that draw kird_att, kird_pre and kird_dec |
+| spice/kird.spice | top level, with estimated wire loads on the nets that the drawn blocks do not hold |
 | rtl/ | kird_ctrl, the power-down gating, in SystemVerilog |
-| scripts/ | synthesis of kird_ctrl with Yosys, and its conversion to SPICE |
-| benches/ | ngspice testbenches and benches/measure.py for the pattern and start-up figures |
-| signoff/ | sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review table and design notes |
+| scripts/ | synthesis of kird_ctrl with Yosys, its conversion to SPICE, and the layout pictures |
+| benches/ | ngspice testbenches, benches/measure.py for the pattern and start-up figures, and benches/crossings/ for `make crossings` |
+| signoff/ | sign-off configurations of the macro and of each drawn block, the locked limits and the list of open items |
+| doc/ | design review table, design notes, runs at the crossings and the layout pictures |
 | tests/ | known-answer tests of the benches' measurements on a stand-in macro, and tests of the measurement and netlist scripts; tests/faults/ holds the planted faults |
 
 ## Design documents

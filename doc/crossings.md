@@ -1,29 +1,45 @@
 # Runs at the crossings
 
-The sign-off corners pair slow transistors with high resistors and the cold end, and fast transistors with low resistors and the hot end. The specification's ranges also allow the crossings, where the passives sit at the other extreme from the transistors. Each bench was run once at two of them, outside CI, on the schematic netlists:
+The sign-off corners pair slow transistors with high resistors and the cold end, and fast transistors with low resistors and the hot end. The specification's ranges also allow the crossings, where the passives sit at the other extreme from the transistors:
 
 | Crossing | Transistors | Resistors and capacitors | Temperature | Supply |
 |---|---|---|---|---|
 | ss_reslow | ss | low | -40 C | 1.98 V |
 | ff_reshigh | ff | high | 125 C | 1.62 V |
 
-ss_reslow is where the VREF switch is weakest against the attenuator, and ff_reshigh is where the preamplifier's drains have the least headroom. The runs reused the decks that `signoff sim signoff/kird.toml BENCH --corner tt` wrote, with the kit's model sections swapped for the crossing's and the temperature and supply set as above, with no mismatch. Pattern runs used 1 Mbit/s at 2.5 V of common mode, and the start-up and pattern figures came from benches/measure.py.
+ss_reslow is where the VREF switch is weakest against the attenuator, and ff_reshigh is where the preamplifier's drains have the least headroom. The corners are defined in benches/crossings/corners.toml, which small configurations in the same folder add to the macro's and to each drawn block's own. `make crossings` runs every bench there once, outside CI. The figures below come from one such run, with kird_att, kird_pre and kird_dec on their extracted netlists and kird_bias and kird_pwr on their schematics. The trip bench ran over the 30 fixed-seed mismatch samples of the trip rows at both ends of the common-mode range, and every other bench without mismatch.
+
+## Trips over mismatch
+
+Mean and σ of the 30 samples, and mean ± 3σ, which is what the trip rows judge:
+
+| Crossing, Vcm | Rising trip: mean, σ, ± 3σ | Falling trip: mean, σ, ± 3σ | Hysteresis: mean, σ, ± 3σ |
+|---|---|---|---|
+| ss_reslow, 2.0 V | 0.7572 V, 10.0 mV, 0.7271 to 0.7873 V | 0.6507 V, 10.9 mV, 0.6181 to 0.6834 V | 106.4 mV, 2.5 mV, 98.8 to 114.0 mV |
+| ss_reslow, 3.0 V | 0.7576 V, 10.5 mV, 0.7260 to 0.7893 V | 0.6509 V, 11.5 mV, 0.6165 to 0.6853 V | 106.7 mV, 2.6 mV, 99.0 to 114.3 mV |
+| ff_reshigh, 2.0 V | 0.7575 V, 9.8 mV, 0.7281 to 0.7870 V | 0.6508 V, 10.7 mV, 0.6186 to 0.6830 V | 106.7 mV, 2.9 mV, 98.0 to 115.5 mV |
+| ff_reshigh, 3.0 V | 0.7575 V, 10.4 mV, 0.7264 to 0.7887 V | 0.6514 V, 11.2 mV, 0.6179 to 0.6850 V | 106.1 mV, 2.4 mV, 98.8 to 113.4 mV |
+| Limit | 0.6 to 0.9 V | 0.5 to 0.8 V | 50 to 200 mV |
+
+At 3σ both trips stay more than 110 mV inside their limits, and the hysteresis stays 48 mV above its lower limit. The σ of about 11 mV is inside the 13 mV of the trip budget, and the sign-off corners give the same (10.5 mV for the rising trip at ss_cold and 3.0 V).
+
+## Other benches
 
 | Bench | Figure | ss_reslow | ff_reshigh | Limit |
 |---|---|---|---|---|
-| trip, Vcm 2.0 / 3.0 V | rise_v | 0.7556 / 0.7559 V | 0.7561 / 0.7561 V | 0.6 to 0.9 V |
-| | fall_v | 0.6516 / 0.6518 V | 0.6517 / 0.6520 V | 0.5 to 0.8 V |
-| | hyst_mv | 104.0 / 104.1 mV | 104.4 / 104.1 mV | 50 to 200 mV |
-| delay, Vcm 2.0 / 3.0 V | dom_ns | 36.0 / 36.0 ns | 39.9 / 42.1 ns | 150 ns |
-| | rec_ns | 48.2 / 48.2 ns | 54.2 / 58.2 ns | 150 ns |
-| noise | noise_uv | 201 uV | 290 uV | 500 uV |
-| wake | wake_ns | 2097 ns | 2131 ns | 5000 ns |
-| | idle_low_pct | 0.0009 % | 0.002 % | 10 % |
-| startup | start_ns | 385 ns | 240 ns | 2000 ns |
-| pattern | errors | 0 | 0 | 0 |
-| bus | rin_kohm (lowest) | 149.9 kOhm | 223.3 kOhm | at least 100 kOhm |
+| delay, Vcm 2.0 / 3.0 V | dom_ns | 48.0 / 48.0 ns | 50.1 / 52.1 ns | 150 ns |
+| | rec_ns | 60.2 / 62.0 ns | 70.2 / 72.2 ns | 150 ns |
+| noise, -40 / 125 C | noise_uv | 188 / 252 uV | 222 / 294 uV | 500 uV (stretch 300) |
+| wake, 1.62 / 1.98 V | wake_ns | 2149 / 2096 ns | 2191 / 2323 ns | 5000 ns |
+| | idle_low_pct (highest) | 0.0009 % | 0.0024 % | 10 % |
+| startup | start_ns | 534 ns | 673 ns | 2000 ns |
+| pattern, both rates, every common mode | errors | 0 | 0 | 0 |
+| bus, -40 / 125 C | rin_kohm (lowest) | 149.9 / 163.6 kOhm | 204.6 / 223.3 kOhm | at least 100 kOhm |
 | | tap_max_v | 1.022 V | 1.022 V | 1.62 V |
 | powerdown | ipd_na | 0.07 nA | 5.4 nA | 1000 nA |
-| supply | idd_ua (highest) | 9.19 uA | 10.49 uA | 40 uA |
+| supply | idd_ua (highest) | 11.8 uA | 13.1 uA | 40 uA |
+| att (kird_att alone, over mismatch) | fall_v, mean ± 3σ | 0.6396 to 0.6621 V | 0.6454 to 0.6621 V | 0.635 to 0.675 V |
+| pre (kird_pre alone) | gain | 6.82 | 6.87 | at least 5 |
+| dec (kird_dec alone) | hyst_mv | 3.68 mV | 1.02 mV | 1 to 6 mV |
 
-Nothing failed at the crossings, so no block was changed and no row was added. The lowest input resistance, 150 kOhm, sits at res low and -40 C, as the architecture expects. Mismatch was not run at the crossings.
+Nothing failed at the crossings, so no block was changed for them and no row was added. Two figures sit close to their bars at ff_reshigh. The noise reads 294 uV at 125 C against the stretch row's 300 uV, at high resistors and high temperature, where the attenuator's thermal noise is highest. The decision stage's own hysteresis falls to 1.02 mV against the block row's 1 mV. It comes from a cross-coupled pair only 5% wider than the diode loads, and it is lowest with fast transistors at 125 C. The macro's 100 mV of hysteresis is the resistor ratio's and does not depend on it. The lowest input resistance, 150 kOhm, sits at low resistors and -40 C, as the architecture expects.

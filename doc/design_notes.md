@@ -57,3 +57,33 @@ ABC turned en_n = pd into an assign, which would leave en_n undriven by any cell
 ## Start-up fault: the hot corner starts by itself
 
 With the start-up device's gate tied to vss (the planted fault startup_tied_off), the whole macro still started its reference on the slow supply ramp at ff and 125 C, where junction leakage into the loop is large enough to lift it out of the zero state. At tt and at ss, -40 C the reference stayed dead and bias_start printed no figure, so the fault is caught there (run `signoff run signoff/kird.toml`, check faults). The self-start at the hot corner does no harm to the design, but it means the start-up circuit is only exercised at the cooler corners.
+
+## Noise bench: the decision stage was left out
+
+The noise row took its output at the preamplifier, so the decision stage's own noise was not in it. A .noise run to the decision stage's latch inside the macro does not help, because at a trip the macro's operating point is bistable (vhys at ground or at vref_sw) and its latch sits tipped to one side, where its input pair has little gain. The bench now builds a copy of the chain (kird_att, kird_pre, kird_dec) on the same bus, biased from the macro's vdda, vbp and vref_sw. The copy's decision stage is disabled, so its own pull-down holds vhys at ground as at the falling trip, and the balance is found with a .dc sweep where the copy's latch nodes xa and xb are equal. Even with symmetric devices and a .nodeset, ngspice settled the latch into one of its tipped states (xa 0.35 V, xb 0.60 V at tt, 125 C). A noiseless resistor (noisy=0) of 20 kOhm across xa and xb holds the cross-coupled pair at its balance bias. It carries no current at balance and changes the gain to the latch, but not the input-referred noise.
+
+With the decision stage counted, the worst figure was 299.4 uV at ss_cold and 125 C, 0.6 uV inside the stretch row (schematic, `signoff sim signoff/kird.toml noise --corner tt,ss_cold,ff_hot`). The decision stage added 91 uV at the bus (mostly flicker noise of its NMOS loads) and the preamplifier's input pair 178 uV, almost all of it thermal. The preamplifier's tail went from 8 to 12 bias units, with its loads cut from 9 to 6 units so that the outputs stay at the same level and the gain stays near 7. The pair's thermal noise fell by the square root of 1.5 and the worst figure to 285.5 uV, for 2 uA more supply current (10.9 uA at tt).
+
+## Start-up bench: a bus instance cannot be probed
+
+The start-up bench read the bias unit current in MP3, the vbn branch of kird_bias. With vbn removed, the nearest unit was one of MP2[1:0], but ngspice takes the brackets in m.xkird.xbias.xmp2[0] for a vector index and finds no such device. MP2 is now two instances, MP2A and MP2B, and the bench reads MP2A.
+
+## Preamplifier layout: the tail row sat off its origin
+
+The kit's transistor generator centres a device on its bounding box. The tail units have gate contacts on one side only, so their diffusion sits 0.18 um off the cell's origin, and the first tap ring placed from the origin came too close to it (DRC). layout/kird_pre.tcl now computes that shift from the kit's rules (contact size, poly surround and gate extension) and places the taps from the diffusion.
+
+## Decision stage layout: vias and labels
+
+Two via columns 0.29 um apart, one on a tail unit's drain and one on an input source, broke the via spacing rule. The tail units now take their drains from the strip that shares a via column with an input source. A port label placed on a rail's contact area was read by Magic as a label on the contact layer rather than on metal 1, so every label now sits off the contacts.
+
+## Trip bench: three times slower on the extracted blocks
+
+With kird_att, kird_pre and kird_dec extracted, one trip run took about 45 s instead of 15 s, and the 180 trip runs of a sign-off took 13.5 minutes on 8 cores. The ramps now span 0.4 to 1.0 V instead of 0.3 to 1.2 V, still well past both trip windows, at the same 2 mV/us, and the time step is bounded at 200 ns instead of 100 ns. On the schematic at tt the trips moved by less than 0.4 mV (rise 0.7558 against 0.7561 V, fall 0.6516 against 0.6518 V), and a run took 7 s instead of 15 s.
+
+## Attenuator layout: vhys kicked the wrong tap
+
+On the first extracted attenuator the detector's hysteresis vanished in about half of the trip runs, because IDLE chattered at the rising trip (rise and fall trips both near 0.76 V). The CANL Ri2 string carries vhys, which steps by 1.2 V within a few ns, and its long links across the array ran beside the taph track: 17.6 fF from that string to taph against 3.3 fF to tapl. Each vhys step kicked taph by about 25 mV against the new decision, while the string's own feedback to tapl arrives only after microseconds through its distributed RC, so the decision stage flipped back. The schematic has no such coupling. The Ri2 strings now take their taps at the inner edge of their group, so every tap unit lies near the centre, the long links run in the far part of the channel, and the tap tracks lie between vss shields. The coupling from the CANL Ri2 string to taph fell to zero in the extraction, and the worst cross-coupling left is 0.33 fF, from one Rt unit beside taph. Thirty trip samples at tt and 2.0 V of common mode then gave a hysteresis of 101 to 110 mV, with no chattering.
+
+## Decision stage: the output branch was slow on the extracted layout
+
+At ss, -40 C and 1.62 V the detector's delay rose from 46 and 60 ns (schematic) to 88 and 114 ns (extracted). Probing each stage showed that most of it came after the latch. M7 and M8 carried a fraction of a microamp into y and ym, which the layout loads with 12 and 10 fF of wiring, and the latch nodes xa and xb carry 15.5 fF each. M7 to M10 now have twice the width, which cost 1 uA of supply current at tt (12.0 uA recessive). The mirror and the NAND input now sit beside M7 and M8, which cut the wiring on y from 12.0 to 6.1 fF and on ym from 10.4 to 5.4 fF, and narrower latch tracks took xa and xb from 15.5 to 13.5 fF. The delays at ss_cold came down to 66 and 86 ns (extracted, `signoff run signoff/kird.toml`).
