@@ -20,7 +20,7 @@ The first output stage pulled its node up with a vbp-biased PMOS against a copy 
 
 ## Preamplifier: gain below the planned 10
 
-The plan asked for a gain of 10 to 20. The lvt pair runs in moderate inversion (gm/Id about 18 per volt), so the gain is roughly gm/Id times the load drop, and the drains run out of headroom at ff and 125 C, where the lvt threshold is lowest. Ten load units gave 7.8 at tt but 4.9 at ff, 125 C, 1.62 V with res high. With the pair's n-well on its sources the gain at ff, 125 C fell to 2.7, so the well is on vdda, where the body effect keeps the drains in saturation. The cell keeps 9 load units and a gain of 7.2. The decision stage's offset (4.1 mV sigma at its input) then adds about 3.2 mV sigma at the bus, and the chain's total stays near 12 mV sigma.
+The plan asked for a gain of 10 to 20. The lvt pair runs in moderate inversion (gm/Id about 18 per volt), so the gain is roughly gm/Id times the load drop, and the drains run out of headroom at ff and 125 C, where the lvt threshold is lowest. Ten load units gave 7.8 at tt but 4.9 at ff, 125 C, 1.62 V with res high. With the pair's n-well on its sources the gain at ff, 125 C fell to 2.7, so the well is on vdda, where the body effect keeps the drains in saturation. The cell kept 9 load units and a gain of 7.2. It now has 12 tail units and 6 load units for the noise budget (below), with the same output level and a gain of 5.6 to 8.7 over the corners (`signoff run signoff/kird_pre.toml`, extracted). The decision stage's offset (4.1 mV sigma at its input) then adds about 3.2 mV sigma at the bus, and the chain's total stays near 12 mV sigma.
 
 ## Bias: devices that return NaN
 
