@@ -104,7 +104,7 @@ The project needs ngspice, xschem, Yosys, Magic, Netgen, KLayout and the SKY130 
 |---|---|
 | xschem/ | leaf schematics: kird_att, kird_bias, kird_pre, kird_dec, kird_pwr |
 | layout/ | Magic scripts that draw kird_att, kird_pre and kird_dec |
-| spice/kird.spice | top level, with estimated wire loads on the nets that the drawn blocks do not hold |
+| spice/kird.spice | top level, with estimated wire loads on the nets between blocks, except those that run only between drawn blocks |
 | rtl/ | kird_ctrl, the power-down gating, in SystemVerilog |
 | scripts/ | synthesis of kird_ctrl with Yosys, its conversion to SPICE, and the layout pictures |
 | benches/ | ngspice testbenches, benches/measure.py for the pattern and start-up figures, and benches/crossings/ for `make crossings` |
