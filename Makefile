@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 
-.PHONY: all netlists ctrl layout layout-pictures requirements demo test crossings clean
+.PHONY: all netlists ctrl layout layout-pictures datasheet requirements demo test crossings clean
 all: netlists ctrl layout
 
 # Python packages for the measurement scripts, the model and the tests
@@ -33,6 +33,10 @@ crossings: requirements all
 	signoff sim benches/crossings/kird_att.toml att $(CROSSINGS)
 	signoff sim benches/crossings/kird_pre.toml pre $(CROSSINGS)
 	signoff sim benches/crossings/kird_dec.toml dec $(CROSSINGS)
+
+# Datasheet plots in doc/ from their own signoff sim runs at tt (and ss_cold), about 6 minutes; outside CI
+datasheet: requirements all
+	python3 scripts/datasheet_plots.py
 
 netlists: $(NETLISTS)
 

@@ -17,5 +17,22 @@ meas tran recessive trig v(drive) val=1 fall=1 targ v(idle) val=$&half rise=1 td
 let dom_ns = dominant*1e9
 let rec_ns = recessive*1e9
 print dom_ns rec_ns
+
+* 400 ns around each step on a 1 ns grid for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+set tranplot = $curplot
+setplot new
+compose time start=1.9u stop=2.3u step=1n
+setscale time
+let drive = interpolate({$tranplot}.v(drive))
+let idle = interpolate({$tranplot}.v(idle))
+wrdata delay_dominant.dat drive idle
+setplot new
+compose time start=4.9u stop=5.3u step=1n
+setscale time
+let drive = interpolate({$tranplot}.v(drive))
+let idle = interpolate({$tranplot}.v(idle))
+wrdata delay_recessive.dat drive idle
 .endc
 .end

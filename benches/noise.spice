@@ -36,6 +36,12 @@ if balance > 0
   setplot noise2
   let noise_uv = inoise_total*1e6
   print noise_uv
+
+  * the density that inoise_total integrates, for the datasheet plots
+  set wr_singlescale
+  set wr_vecnames
+  setplot noise1
+  wrdata noise.dat inoise_spectrum
 end
 .endc
 .end

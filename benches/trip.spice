@@ -22,5 +22,16 @@ meas tran rise_v find v(drive) when v(idle)=$&half fall=1
 meas tran fall_v find v(drive) when v(idle)=$&half rise=1
 let hyst_mv = (rise_v - fall_v)*1000
 print hyst_mv
+
+* ramp and IDLE on a 1 us grid for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+set tranplot = $curplot
+setplot new
+compose time start=0 stop=600u step=1u
+setscale time
+let drive = interpolate({$tranplot}.v(drive))
+let idle = interpolate({$tranplot}.v(idle))
+wrdata trip.dat drive idle
 .endc
 .end

@@ -26,6 +26,17 @@ if time[length(time) - 1] > 29.99e-6
   print idle_low_pct
   let idle_low_pct = dominant/v(vdd)[0]*100
   print idle_low_pct
+
+  * PD and IDLE on a 50 ns grid for the datasheet plots
+  set wr_singlescale
+  set wr_vecnames
+  set tranplot = $curplot
+  setplot new
+  compose time start=0 stop=30u step=50n
+  setscale time
+  let pd = interpolate({$tranplot}.v(pd))
+  let idle = interpolate({$tranplot}.v(idle))
+  wrdata wake.dat pd idle
 end
 .endc
 .end

@@ -1,0 +1,263 @@
+"""Known-answer tests of the run readers in scripts/datasheet_plots.py, on the cases in tests/cases/datasheet_*."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet_plots as plots  # noqa: E402
+
+TRIP = ROOT / "tests/cases/datasheet_trip"
+NOISE = ROOT / "tests/cases/datasheet_noise"
+
+
+def copy(case, folder):
+    shutil.copytree(case, folder)
+    return folder
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def write_sample(folder, rise, fall):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"No. of Data Rows : 3017\nrise_v              =  {rise:e}\n"
+                                    f"fall_v              =  {fall:e}\nhyst_mv = {(rise - fall) * 1e3:e}\n")
+
+
+# ngspice logs
+
+def test_figures_known_answer():
+    assert plots.figure(TRIP / "run.log", "rise_v") == 0.75
+    assert plots.figure(TRIP / "run.log", "fall_v") == 0.65
+    assert plots.figure(TRIP / "run.log", "hyst_mv") == 100
+    assert plots.figure(NOISE / "run.log", "noise_uv") == pytest.approx(99.9995)
+
+
+def test_figure_printed_twice(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("idle_low_pct = 1.5e-07\nasleep              =  3.2e-09 at=  1.6e-10\nidle_low_pct = 9.0e-04\n")
+    assert plots.figure(log, "idle_low_pct", count=2) == [1.5e-07, 9.0e-04]
+    with pytest.raises(plots.DataError, match="printed 2 times"):
+        plots.figure(log, "idle_low_pct")
+
+
+def test_figure_missing(tmp_path):
+    with pytest.raises(plots.DataError, match="missing"):
+        plots.figure(tmp_path / "run.log", "rise_v")
+    log = tmp_path / "run.log"
+    log.write_text("Error: measure  rise_v  find(AT) : out of interval\nfall_v = 6.5e-01\n")
+    with pytest.raises(plots.DataError, match="printed 0 times"):
+        plots.figure(log, "rise_v")
+
+
+@pytest.mark.parametrize("value", ["7.5e-01x", "nan", "inf", "-"])
+def test_figure_garbled(tmp_path, value):
+    log = tmp_path / "run.log"
+    log.write_text(f"rise_v = {value}\n")
+    with pytest.raises(plots.DataError):
+        plots.figure(log, "rise_v")
+
+
+# wrdata files
+
+def test_data_known_answer():
+    data = plots.read_data(TRIP / "trip.dat", ["time", "drive", "idle"])
+    assert len(data["time"]) == 13
+    assert data["time"][-1] == pytest.approx(600e-6)
+    assert data["drive"].max() == pytest.approx(1.0)
+    assert data["idle"][4] == 0 and data["idle"][10] == 1.8
+
+
+def test_data_missing(tmp_path):
+    with pytest.raises(plots.DataError, match="missing"):
+        plots.read_data(tmp_path / "trip.dat", ["time", "drive", "idle"])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" idle ", " pd ", "columns"),
+    ("4.0000000000e-01  1.8000000000e+00 \n", "4.0000000000e-01\n", "columns, expected 3"),
+    ("1.5000000000e-04", "1.5000000000e-0x", "not a number"),
+    ("2.5000000000e-04", "1.5000000000e-04", "does not rise"),
+    ("9.0000000000e-01", "nan", "not finite"),
+])
+def test_data_garbled(tmp_path, old, new, message):
+    path = tmp_path / "trip.dat"
+    path.write_text((TRIP / "trip.dat").read_text().replace(old, new, 1))
+    with pytest.raises(plots.DataError, match=message):
+        plots.read_data(path, ["time", "drive", "idle"])
+
+
+def test_data_empty_or_short(tmp_path):
+    path = tmp_path / "trip.dat"
+    path.write_text("")
+    with pytest.raises(plots.DataError, match="empty"):
+        plots.read_data(path, ["time", "drive", "idle"])
+    path.write_text(" time drive idle\n 0 0.4 1.8\n")
+    with pytest.raises(plots.DataError, match="fewer than two"):
+        plots.read_data(path, ["time", "drive", "idle"])
+
+
+def test_noise_integral_known_answer():
+    data = plots.read_data(NOISE / "noise.dat", ["frequency", "inoise_spectrum"])
+    # 100 nV/rtHz over 1 MHz less 10 Hz
+    assert plots.integrated_noise(data["frequency"], data["inoise_spectrum"]) == pytest.approx(1e-7 * math.sqrt(1e6 - 10))
+
+
+# run decks and cells
+
+def test_run_view(tmp_path):
+    assert plots.run_view(TRIP) == "extracted core"
+    folder = copy(TRIP, tmp_path / "tt")
+    edit(folder / "cells.spice", "* kird_pre, extracted by Magic", "* kird_pre")
+    assert plots.run_view(folder) == "extracted kird_att, kird_dec, the rest schematic"
+    edit(folder / "cells.spice", "* kird_att, extracted by Magic", "* kird_att")
+    edit(folder / "cells.spice", "* kird_dec, extracted by Magic", "* kird_dec")
+    assert plots.run_view(folder) == "schematic"
+
+
+def test_run_view_missing_cell(tmp_path):
+    folder = copy(TRIP, tmp_path / "tt")
+    edit(folder / "cells.spice", ".subckt kird_dec", ".subckt kird_other")
+    with pytest.raises(plots.DataError, match="no kird_dec"):
+        plots.run_view(folder)
+    (folder / "cells.spice").unlink()
+    with pytest.raises(plots.DataError, match="missing"):
+        plots.run_view(folder)
+
+
+def test_run_deck_known_answer():
+    params = plots.run_params(TRIP)
+    # the later .param line wins, as in ngspice
+    assert params["vcm"] == "3.0" and params["vdd"] == "1.8" and params["temp"] == "27"
+    assert plots.run_conditions(TRIP) == "tt, 1.8 V, 27 C"
+    assert plots.pwl_crossing(TRIP, "vdrive", 0.7) == pytest.approx(150e-6)
+
+
+def test_run_deck_garbled(tmp_path):
+    folder = copy(TRIP, tmp_path / "tt")
+    with pytest.raises(plots.DataError, match="never rises"):
+        plots.pwl_crossing(folder, "vdrive", 1.5)
+    with pytest.raises(plots.DataError, match="no pwl source"):
+        plots.pwl_crossing(folder, "vpd", 0.9)
+    edit(folder / "run.sp", "300u 1.0 600u", "300u 1.0 u600")
+    with pytest.raises(plots.DataError, match="not a SPICE number"):
+        plots.pwl_crossing(folder, "vdrive", 0.7)
+    edit(folder / "run.sp", "* run at ", "* ")
+    with pytest.raises(plots.DataError, match="corner"):
+        plots.run_conditions(folder)
+
+
+@pytest.mark.parametrize("text, value", [("2", 2), ("17.02u", 17.02e-6), ("1meg", 1e6), ("5m", 5e-3),
+                                         ("20n", 20e-9), ("1.5e-3", 1.5e-3), ("10k", 1e4), ("3V", 3)])
+def test_spice_number(text, value):
+    assert plots.spice_number(text) == pytest.approx(value)
+
+
+def test_crossing_known_answer():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 0.0, 2.0, 2.0])
+    assert plots.crossing(time, values, 1.5, rising=True) == pytest.approx(1.75)
+    with pytest.raises(plots.DataError, match="falling"):
+        plots.crossing(time, values, 1.5, rising=False)
+
+
+# mismatch samples
+
+def test_mismatch_known_answer(tmp_path):
+    for index, (rise, fall) in enumerate([(0.74, 0.64), (0.75, 0.65), (0.76, 0.66)], 1):
+        write_sample(tmp_path / f"tt_vcm_2.0_sample_{index}", rise, fall)
+        write_sample(tmp_path / f"tt_vcm_3.0_sample_{index}", rise + 0.01, fall + 0.01)
+    (tmp_path / "tt_vcm_2.0").mkdir()
+    trips = plots.mismatch_trips(tmp_path)
+    assert set(trips) == {("tt", "2.0"), ("tt", "3.0")}
+    assert trips["tt", "2.0"][:, 0].mean() == pytest.approx(0.75)
+    assert trips["tt", "3.0"][:, 1].mean() == pytest.approx(0.66)
+    assert trips["tt", "2.0"][:, 0].std(ddof=1) == pytest.approx(0.01)
+
+
+def test_mismatch_garbled_or_missing(tmp_path):
+    with pytest.raises(plots.DataError, match="no mismatch sample"):
+        plots.mismatch_trips(tmp_path)
+    write_sample(tmp_path / "tt_vcm_2.0_sample_1", 0.75, 0.65)
+    (tmp_path / "tt_vcm_2.0_sample_2").mkdir()
+    with pytest.raises(plots.DataError, match="missing"):
+        plots.mismatch_trips(tmp_path)
+
+
+def test_mismatch_plot_wants_every_sample(tmp_path):
+    trip = tmp_path / "datasheet_mismatch/spec/trip"
+    for vcm in ("2.0", "3.0"):
+        for index in range(1, 4):
+            write_sample(trip / f"tt_vcm_{vcm}_sample_{index}", 0.75, 0.65)
+    with pytest.raises(plots.DataError, match="3 samples"):
+        plots.plot_mismatch(tmp_path, tmp_path)
+    assert not list(tmp_path.glob("*.png"))
+
+
+def test_trip_rows():
+    rows = plots.trip_rows()
+    assert rows["rise_trip"][:2] == (0.6, 0.9) and rows["fall_trip"][:2] == (0.5, 0.8)
+    assert rows["rise_trip"][2] == 30 and rows["rise_trip"][3] == [2.0, 3.0]
+
+
+# the whole script
+
+def runs_tree(folder):
+    copy(TRIP, folder / "datasheet_trip/spec/trip/tt")
+    noise = copy(NOISE, folder / "datasheet_noise/spec/noise/tt_temp_125.0")
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(TRIP / name, noise / name)
+    return folder
+
+
+def test_plots_from_cases(tmp_path, capsys):
+    runs = runs_tree(tmp_path / "runs")
+    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "trip", "noise"]) == 0
+    for name in ("trip", "noise"):
+        assert (tmp_path / f"datasheet_{name}.png").stat().st_size > 10_000
+    assert "rise_v: 0.75" in capsys.readouterr().out
+
+
+def test_noise_plot_refuses_other_spectrum(tmp_path, capsys):
+    runs = runs_tree(tmp_path / "runs")
+    edit(runs / "datasheet_noise/spec/noise/tt_temp_125.0/run.log", "9.9999500000e+01", "1.2e+02")
+    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "noise"]) == 1
+    assert "integrates to 100.0 uV" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.png"))
+
+
+def test_missing_runs_fail(tmp_path, capsys):
+    assert plots.main(["--no-sim", "--runs", str(tmp_path), "--doc", str(tmp_path)]) == 1
+    assert "datasheet_trip/spec/trip is missing" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.png"))
+
+
+def test_failed_sim_fails(tmp_path, monkeypatch, capsys):
+    commands = []
+
+    def failing(command, **options):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 2)
+
+    monkeypatch.setattr(plots.subprocess, "run", failing)
+    runs = runs_tree(tmp_path / "runs")
+    assert plots.main(["--runs", str(runs), "--doc", str(tmp_path), "trip"]) == 1
+    assert commands[0][:3] == ["signoff", "sim", "signoff/kird.toml"]
+    assert commands[0][-4:] == ["-j", "2", "--out", str(runs / "datasheet_trip")]
+    assert "failed with exit status 2" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.png"))
+
+
+def test_unknown_plot():
+    with pytest.raises(SystemExit):
+        plots.main(["--no-sim", "bode"])
