@@ -59,15 +59,28 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -f $@ || { tail -20 build/layout/$*.log; echo "$< wrote no $@"; exit 1; }
 
-# Control logic: Yosys to the kit's cells, then SPICE with each cell's port order from the kit
-ctrl: build/ctrl/kird_ctrl.spice
+# Control logic: the kit's stock OpenROAD flow, then the routed netlist as SPICE.
+# Any change to the flow's inputs reruns it from the start, so that no stage is
+# left over from an older run.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/kird_ctrl/base
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+ctrl: $(FLOW_WORK)/kird_ctrl.spice
 
-build/ctrl/kird_ctrl.v: rtl/kird_ctrl.sv scripts/synth_ctrl.tcl
-	@mkdir -p build/ctrl
-	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
+$(FLOW_RESULTS)/6_final.odb: rtl/kird_ctrl.sv flow/config.mk flow/kird_ctrl.sdc
+	rm -rf $(addprefix $(FLOW_WORK)/,logs objects reports results)
+	@mkdir -p $(FLOW_WORK)
+	TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) \
+		DESIGN_CONFIG=flow/config.mk finish > $(FLOW_WORK)/flow.log 2>&1 \
+		|| { tail -30 $(FLOW_WORK)/flow.log; echo "the flow failed, see $(FLOW_WORK)/flow.log"; exit 1; }
 
-build/ctrl/kird_ctrl.spice: build/ctrl/kird_ctrl.v scripts/ctrl_spice.py
-	python3 scripts/ctrl_spice.py build/ctrl/kird_ctrl.v $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+# spice/kird.spice wires the subcircuit by this port order
+CTRL_PORTS := .SUBCKT kird_ctrl done en en_n idle idle_raw pd VSS VDD
+$(FLOW_WORK)/kird_ctrl.spice: $(FLOW_RESULTS)/6_final.odb scripts/flow_cdl.tcl
+	FLOW_RESULTS=$(FLOW_RESULTS) KIT_SPICE=$(KIT_SPICE) OUT=$@ openroad -no_init -no_splash -exit -threads 1 scripts/flow_cdl.tcl > $(FLOW_WORK)/cdl.log 2>&1 \
+		|| { cat $(FLOW_WORK)/cdl.log; exit 1; }
+	@grep -qxF '$(CTRL_PORTS)' $@ || { echo "$@ does not begin with '$(CTRL_PORTS)'"; rm -f $@; exit 1; }
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * KIRD, CAN bus idle detector: top level
 
-.include ../build/ctrl/kird_ctrl.spice
+.include ../build/flow/kird_ctrl.spice
 
 .subckt kird CANH CANL VREF PD IDLE VDD VSS
 
@@ -14,7 +14,7 @@ xbias vdda VSS vbp kird_bias
 xpwr VDD vdda VSS VREF vref_sw vbp en en_n done kird_pwr
 
 * power-down gating
-xctrl PD done idle_raw en en_n IDLE VDD VSS kird_ctrl
+xctrl done en en_n IDLE idle_raw PD VSS VDD kird_ctrl
 
 * Wire loads between blocks, estimated at 0.1 fF/um of metal 1 or 2 over field
 * on a floorplan of about 300 um x 200 um. They are plain capacitors because the
