@@ -6,7 +6,7 @@ requirements and the plan. Each finding below comes with a case that fails,
 worked by hand from the kit's model files. The plan was fixed for every one of
 them before design work began, and no limit of the specification was eased. A
 second reading of the plan added case 10, and a reading of the first whole
-circuit added cases 11 to 13.
+circuit added cases 11 to 14.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ circuit added cases 11 to 13.
      - blocks the flow rows
      - A virtual clock with input and output delays that leave the logic its
        5 ns, and no clock tree synthesis.
-     - flow rows (flow not built yet, on the pending list)
+     - flow_setup, flow_hold and flow_violations (flow/, scripts/flow_check.tcl)
    * - 5
      - The wake timer's extremes sit at supply crossings. With a
        strong-inversion reference the charging current spreads 3.4 : 1 and the
@@ -67,7 +67,8 @@ circuit added cases 11 to 13.
      - blocks sign-off
      - The circuit fault that moves the model is one extra Rt unit on the CANL
        side, which moves both trips by about 0.4 V at 3 V of common mode.
-     - the fault entry and the trip rows (fault not built yet)
+     - the faults extra_rt_canl (kird_att's falling trip) and
+       extra_rt_canl_model (the model's falling trip at 3.0 V of common mode)
    * - 7
      - A working reference settles before VDD reaches 95% of its ramp, so a
        time measured from 95% is negative, and a dead reference reads 0 ns.
@@ -131,3 +132,12 @@ circuit added cases 11 to 13.
      - The port, the branch (MP3, MN3) and its wire load are removed. The
        start-up bench reads the unit current in MP2A instead.
      - supply_current; bias_start
+   * - 14
+     - scripts/ctrl_spice.py took 310 lines to write three kit cells as SPICE,
+       and the macro simulated Yosys's netlist rather than the gates that the
+       flow places and sizes.
+     - clarity
+     - The macro simulates the routed netlist that OpenROAD's write_cdl writes
+       with the kit's port order, and the script and its tests are removed.
+     - every row of signoff/kird.toml (spice/kird.spice); the ctrl bench runs
+       the routed netlist too

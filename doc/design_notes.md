@@ -48,11 +48,16 @@ vdda rises in about 2 ns at wake-up, and the Schmitt trigger's output followed i
 
 ## Wake timer: spread over corners
 
-The timer's charging current follows UT/R and varies 2.1 : 1 over corners, the MIM capacitor adds 1.25 : 1 and the supply-proportional threshold adds more. With the capacitor sized to keep 1.5 us at ff, 125 C, ss at -40 C and 1.62 V reaches 3.96 us, above the plan's 3.6 us. The wake-up row (5 us) still holds with about 1 us to spare. A comparator against a mirrored current in a res_high_po resistor would track C R and narrow the spread to about 1.5 : 1, at the cost of area and current.
+The timer's charging current follows UT/R and varies about 2.1 : 1 over corners, the MIM capacitor adds 1.25 : 1 and the supply-proportional threshold adds more. The first capacitor, 17 x 17 um, gave 3.96 us at ss, -40 C and 1.62 V against the plan's 1.5 to 3.6 us. Measured again on the present design, the same capacitor gave done 1.43 us after PD release at ff_hot and 1.62 V, now below the range, and 3.29 us at ss_cold and 1.98 V (a copy of the wake bench that also times done). The earlier figure came from a timer bench that is no longer kept, and the shift between the two was not traced. The spread of 2.3 : 1 fits inside the range's 2.4 : 1, so the capacitor went to 17.7 x 17.7 um. The wake bench then gave 1521 to 3545 ns at the three corners and 2251 to 2508 ns at the crossings, with done within a nanosecond of IDLE (`signoff sim signoff/kird.toml wake --corner ss_cold,ff_hot` and `signoff sim benches/crossings/kird.toml wake --corner ss_reslow,ff_reshigh`, schematic of kird_pwr). A comparator against a mirrored current in a res_high_po resistor would track C R and narrow the spread to about 1.5 : 1, at the cost of area and current.
 
-## Control logic: en_n left as a wire
+## Control logic: what the stock flow did to three gates
 
-ABC turned en_n = pd into an assign, which would leave en_n undriven by any cell and put two ports on one SPICE node. The synthesis script inserts a sky130_fd_sc_hd__buf_4 on en_n (it drives the header gate), and the SPICE generator refuses an assign between two ports.
+kird_ctrl went through the kit's stock OpenROAD flow, and its routed netlist is what the macro simulates, so every change that the flow makes to the gates reaches the analog rows.
+
+- The flow's port buffering put a clkdlybuf4s15_1 delay cell on each of the six ports. DONT_BUFFER_PORTS = 1 stops it.
+- Timing-driven placement first removes buffers, and it removed the buffer on en_n, which would have left the header gate (about 0.2 pF) hanging on the PD pin. GPL_TIMING_DRIVEN = 0 keeps it.
+- The resizer does not act on a transition limit set on an output port. With the library's 1.5 ns limit it kept inv_1 and and3b_1, and idle's edge was 1.2 ns at the slow corner. The SDC now sets a 0.5 ns limit on the whole design, and the flow chose inv_2 for en, and3b_4 for idle and buf_12 into buf_16 for en_n. Input transitions in the SDC are 0.4 ns, because an input at exactly the limit counted as a violation and drew a buffer on pd. The larger drivers raised the power-down current at ff_hot from 8.6 to 21.5 nA.
+- The buf_16 that the resizer added after the power grid had no supply pins connected in the routed database, so write_cdl left them open. The CDL script runs global_connect first.
 
 ## Start-up fault: the hot corner starts by itself
 
@@ -87,3 +92,9 @@ On the first extracted attenuator the detector's hysteresis vanished in about ha
 ## Decision stage: the output branch was slow on the extracted layout
 
 At ss, -40 C and 1.62 V the detector's delay rose from 46 and 60 ns (schematic) to 88 and 114 ns (extracted). Probing each stage showed that most of it came after the latch. M7 and M8 carried a fraction of a microamp into y and ym, which the layout loads with 12 and 10 fF of wiring, and the latch nodes xa and xb carry 15.5 fF each. M7 to M10 now have twice the width, which cost 1 uA of supply current at tt (12.0 uA recessive). The mirror and the NAND input now sit beside M7 and M8, which cut the wiring on y from 12.0 to 6.1 fF and on ym from 10.4 to 5.4 fF, and narrower latch tracks took xa and xb from 15.5 to 13.5 fF. The delays at ss_cold came down to 66 and 86 ns (extracted, `signoff run signoff/kird.toml`).
+
+## Model: block sweeps too slow for a command bench
+
+The model's first preamplifier characterisation was a .dc sweep, which took 42 s at one corner because nearly every point needed gmin stepping, and its decision-stage decks built on the whole macro took 72 s. The preamplifier's offset and gain now come from a slow transient ramp up and down, with the offset taken as the mean of the two crossings. The preamplifier and decision decks are biased by an island of the real kird_bias and kird_pwr, with kit gates in place of kird_ctrl. The whole model bench then takes about 55 s a corner on one thread.
+
+ngspice keeps the per-device noise contributions only when .noise has pts_per_summary = 1, and names them with both '.' and '_' separators. The model groups them by block under both forms, and the grouped sum must equal the total output noise.
