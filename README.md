@@ -33,50 +33,57 @@ The block rows come from `signoff run signoff/kird_BLOCK.toml`, which passes for
 
 ## Results
 
-The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md). kird_att, kird_pre and kird_dec are simulated on their extracted netlists (Magic, capacitance only), and kird_bias, kird_pwr and the kit cells of kird_ctrl on their schematics, so the column View reads "extracted core". signoff labels these rows "on the schematic" because two blocks stay schematic, as the specification allows. Each row is judged at tt, ss_cold (ss, res high, 1.62 V, -40 C) and ff_hot (ff, res low, 1.98 V, 125 C) unless it names fewer corners, and the trip rows over 30 fixed-seed mismatch samples at both ends of the common-mode range. The noise rows take the bus-referred noise of the whole chain up to the decision stage's latch (benches/noise.spice). The model, the logic bench and the flow are not built yet and are on the list of open items.
+The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md), which ended SIGNOFF PASS. kird_att, kird_pre and kird_dec are simulated on their extracted netlists (Magic, capacitance only), and kird_bias, kird_pwr and the routed kit cells of kird_ctrl on their schematics, so the column View reads "extracted core". signoff labels these rows "on the schematic" because two blocks stay schematic, as the specification allows. Each row is judged at tt, ss_cold (ss, res high, 1.62 V, -40 C) and ff_hot (ff, res low, 1.98 V, 125 C) unless it names fewer corners, and the trip rows over 30 fixed-seed mismatch samples at both ends of the common-mode range. The noise rows take the bus-referred noise of the whole chain up to the decision stage's latch (benches/noise.spice). doc/datasheet.md gives the same figures as min, typical and max, with the plots.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
 | Rising trip (IDLE releases), mean ± 3σ of 30 samples | ≥ 0.6 and ≤ 0.9 V | 0.7896 V | ss_cold vcm=3.0 | extracted core | met |
 | Falling trip (IDLE asserts), mean ± 3σ of 30 samples | ≥ 0.5 and ≤ 0.8 V | 0.6851 V | ss_cold vcm=3.0 | extracted core | met |
-| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 98.12 mV | ff_hot vcm=2.0 | extracted core | met |
+| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 98.14 mV | ff_hot vcm=2.0 | extracted core | met |
 | Bus-referred noise, 10 Hz to 1 MHz | ≤ 500 uV | 287.2 uV | ss_cold temp=125 | extracted core | met |
 | Bus-referred noise (stretch) | ≤ 300 uV | 287.2 uV | ss_cold temp=125 | extracted core | met, stretch |
-| Delay, 0 to 2 V step to IDLE release | ≤ 150 ns | 66.1 ns | ss_cold vcm=3.0 | extracted core | met |
-| Delay, 2 to 0 V step to IDLE assertion | ≤ 150 ns | 86.3 ns | ss_cold vcm=3.0 | extracted core | met |
+| Delay, 0 to 2 V step to IDLE release | ≤ 150 ns | 66.0 ns | ss_cold vcm=3.0 | extracted core | met |
+| Delay, 2 to 0 V step to IDLE assertion | ≤ 150 ns | 86.1 ns | ss_cold vcm=3.0 | extracted core | met |
 | Active supply current | ≤ 40 uA | 12.0 uA | tt | extracted core | met |
-| Power-down supply current | ≤ 1000 nA | 8.55 nA | ff_hot | extracted core | met |
-| Power-down supply current (stretch) | ≤ 200 nA | 8.55 nA | ff_hot | extracted core | met, stretch |
-| Wake-up to a valid IDLE | ≤ 5000 ns | 3290 ns | ss_cold vdd=1.98 | extracted core | met |
-| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0041 % | tt vdd=1.98 | extracted core | met |
-| Reference start-up from PD release | ≤ 2000 ns | 875 ns | ss_cold | extracted core | met |
+| Power-down supply current | ≤ 1000 nA | 21.5 nA | ff_hot | extracted core | met |
+| Power-down supply current (stretch) | ≤ 200 nA | 21.5 nA | ff_hot | extracted core | met, stretch |
+| Wake-up to a valid IDLE | ≤ 5000 ns | 3545 ns | ss_cold vdd=1.98 | extracted core | met |
+| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0099 % | ff_hot vdd=1.62 | extracted core | met |
+| Reference start-up from PD release | ≤ 2000 ns | 854 ns | ss_cold | extracted core | met |
 | Input resistance of each line | ≥ 100 kOhm | 153.2 kOhm | ff_hot temp=-40 | extracted core | met |
 | Tap voltage with both lines at 5 V | ≤ 1.62 V | 1.022 V | ss_cold | extracted core | met |
 | CAN pattern errors, typical corner | ≤ 0 | 0 | tt, both rates, every common mode | extracted core | met |
 | CAN pattern errors, every corner | ≤ 0 | 0 | every corner, rate and common mode | extracted core | met |
-| Model against transistors, rising trip | ≤ 20 mV | not measured |  |  | open: not built yet |
-| False-toggle rate (model, stretch) | printed only, 1/s | not measured |  |  | open: not built yet, stretch |
-| Logic bench failures | ≤ 0 | not measured |  |  | open: not built yet |
-| Unknown outputs after reset | ≤ 0 | not measured |  |  | open: not built yet |
-| Flow setup slack | ≥ 0 ns | not measured |  |  | open: not built yet |
-| Flow hold slack | ≥ 0 ns | not measured |  |  | open: not built yet |
-| Flow violations | ≤ 0 | not measured |  |  | open: not built yet |
+| Model against transistors, rising trip | ≤ 20 mV | 0.0005 mV | ff_hot | model | met |
+| False-toggle rate (stretch) | printed only | 1.2e-44 per s | ff_hot | model | printed |
+| Model's falling trip at Vcm 3.0 V (project row) | ≥ 0.5 and ≤ 0.8 V | 0.6508 to 0.6514 V | every corner | model | met |
+| Logic bench failures | ≤ 0 | 0 | RTL and routed netlist | Icarus | met |
+| Unknown outputs after reset | ≤ 0 | 0 | RTL and routed netlist | Icarus | met |
+| Flow setup slack | ≥ 0 ns | 3.849 ns | slow corner, 5% derate | routed layout | met |
+| Flow hold slack | ≥ 0 ns | 5.115 ns | fast corner, 5% derate | routed layout | met |
+| Flow violations | ≤ 0 | 0 | routing DRC and antennas | routed layout | met |
 
 The supply and power-down rows are judged at one corner each, as the specification states them. Both benches were also run at all three corners with `signoff sim signoff/kird.toml supply powerdown --corner tt,ss_cold,ff_hot` (extracted core):
 
 | Corner | Active supply current, recessive / dominant / 1 Mbit/s pattern | Power-down supply current |
 |---|---|---|
-| tt | 12.00 / 10.00 / 11.13 uA | 0.04 nA |
-| ss_cold | 8.29 / 6.94 / 7.70 uA | 0.02 nA |
-| ff_hot | 18.54 / 15.31 / 17.18 uA | 8.6 nA |
+| tt | 12.00 / 10.00 / 11.13 uA | 0.12 nA |
+| ss_cold | 8.29 / 6.94 / 7.71 uA | 0.08 nA |
+| ff_hot | 18.57 / 15.34 / 17.22 uA | 21.5 nA |
 
 The benches at the crossings of the corners (slow transistors with low resistors, fast transistors with high resistors), with the trips over mismatch, are in doc/crossings.md.
+
+## Model and logic
+
+model/kird_model.py computes the trips, hysteresis, delays and noise from block parameters, and the command bench `model` (model/characterise.py) measures those parameters on the same extracted blocks at each corner, runs one whole-chain ramp of its own and prints the model's rising trip against it. The planted fault extra_rt_canl_model (one extra Rt unit on CANL) moves the model's falling trip at 3.0 V of common mode to about 0.33 V, outside the specification's window.
+
+kird_ctrl (rtl/kird_ctrl.sv) goes through the kit's stock OpenROAD flow (flow/config.mk, sky130hd, a virtual clock with 5 ns left for the logic, no clock tree, slow and fast corners with a 5% derate), and spice/kird.spice simulates the routed netlist that write_cdl writes. tests/ctrl_tb.sv checks every input combination and a reset with unknown inputs, on the RTL and on the routed netlist.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| CANH, CANL | input | CAN bus lines, 1.0 to 4.0 V, 5 V tolerant, at least 100 kOhm each |
+| CANH, CANL | input | CAN bus lines, 1.0 to 4.0 V, 5 V tolerant, at least 100 kOhm each, powered or not |
 | VREF | input | 1.2 V reference, about 3 uA while active |
 | PD | input | power-down, active high, on VDD |
 | IDLE | output | high while the bus is recessive; low while powered down and during wake-up |
@@ -84,7 +91,7 @@ The benches at the crossings of the corners (slow transistors with low resistors
 
 ## Getting started
 
-Two commands set up a fresh machine. The first builds the leaf netlists, the control logic and the layouts, and runs the 20-bit CAN pattern at the typical corner at both data rates and every common mode, printing its bit errors:
+Two commands set up a fresh machine. The first builds the leaf netlists, the control logic through the OpenROAD flow and the layouts, and runs the 20-bit CAN pattern at the typical corner at both data rates and every common mode, printing its bit errors:
 
     make demo
 
@@ -92,11 +99,11 @@ The second runs the unit tests and then the whole sign-off on every configuratio
 
     make test
 
-CI runs `.ci/run`, which installs what the project uses and then runs `make test`.
+CI runs `.ci/run`, which installs what the project uses and then runs `make test`. Two longer jobs stay outside CI: `make crossings` runs the benches at the crossings of the corners (doc/crossings.md), and `make datasheet` redraws the datasheet's plots from their own `signoff sim` runs in about 7 minutes.
 
 ## Tools
 
-The project needs ngspice, xschem, Yosys, Magic, Netgen, KLayout and the SKY130 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the machine. The layout pictures need a Python with the klayout module (PYTHON_EXE). `signoff run signoff/kird.toml` builds nothing itself: it runs the project's benches at the typical, slow-cold and fast-hot corners, with a fixed-seed mismatch run for the trip rows, and holds each figure to the specification's limits in signoff/kird.limits.toml. For a drawn block (signoff/kird_att.toml, kird_pre.toml, kird_dec.toml) it also runs DRC and LVS and extracts the netlist that the benches simulate. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints.
+The project needs ngspice, xschem, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and the SKY130 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the machine. The layout pictures need a Python with the klayout module (PYTHON_EXE). `signoff run signoff/kird.toml` builds nothing itself: it runs the project's benches at the typical, slow-cold and fast-hot corners, with a fixed-seed mismatch run for the trip rows, and holds each figure to the specification's limits in signoff/kird.limits.toml. For a drawn block (signoff/kird_att.toml, kird_pre.toml, kird_dec.toml) it also runs DRC and LVS and extracts the netlist that the benches simulate. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -106,11 +113,13 @@ The project needs ngspice, xschem, Yosys, Magic, Netgen, KLayout and the SKY130 
 | layout/ | Magic scripts that draw kird_att, kird_pre and kird_dec |
 | spice/kird.spice | top level, with estimated wire loads on the nets between blocks, except those that run only between drawn blocks |
 | rtl/ | kird_ctrl, the power-down gating, in SystemVerilog |
-| scripts/ | synthesis of kird_ctrl with Yosys, its conversion to SPICE, and the layout pictures |
+| flow/ | kird_ctrl's configuration and constraints for the stock OpenROAD flow |
+| model/ | the Python model and its characterisation command |
+| scripts/ | the routed netlist as SPICE, the flow's timing check, the logic bench, the datasheet plots and the layout pictures |
 | benches/ | ngspice testbenches, benches/measure.py for the pattern and start-up figures, and benches/crossings/ for `make crossings` |
 | signoff/ | sign-off configurations of the macro and of each drawn block, the locked limits and the list of open items |
-| doc/ | design review table, design notes, runs at the crossings and the layout pictures |
-| tests/ | known-answer tests of the benches' measurements on a stand-in macro, and tests of the measurement and netlist scripts; tests/faults/ holds the planted faults |
+| doc/ | datasheet with its plots, design review table, design notes, runs at the crossings and the layout pictures |
+| tests/ | known-answer tests of the benches' measurements on a stand-in macro, of the model, of the flow's figures and of the plot readers; tests/ctrl_tb.sv, the logic's testbench; tests/faults/ holds the planted faults |
 
 ## Design documents
 

@@ -7,7 +7,7 @@ The sign-off corners pair slow transistors with high resistors and the cold end,
 | ss_reslow | ss | low | -40 C | 1.98 V |
 | ff_reshigh | ff | high | 125 C | 1.62 V |
 
-ss_reslow is where the VREF switch is weakest against the attenuator, and ff_reshigh is where the preamplifier's drains have the least headroom. The corners are defined in benches/crossings/corners.toml, which small configurations in the same folder add to the macro's and to each drawn block's own. `make crossings` runs every bench there once, outside CI. The figures below come from one such run, with kird_att, kird_pre and kird_dec on their extracted netlists and kird_bias and kird_pwr on their schematics. The trip bench ran over the 30 fixed-seed mismatch samples of the trip rows at both ends of the common-mode range, and every other bench without mismatch.
+ss_reslow is where the VREF switch is weakest against the attenuator, and ff_reshigh is where the preamplifier's drains have the least headroom. The corners are defined in benches/crossings/corners.toml, which small configurations in the same folder add to the macro's and to each drawn block's own. `make crossings` runs every bench there once, outside CI. The figures below come from one such run, with kird_att, kird_pre and kird_dec on their extracted netlists, kird_bias and kird_pwr on their schematics, and kird_ctrl as the routed netlist of the OpenROAD flow. The trip bench ran over the 30 fixed-seed mismatch samples of the trip rows at both ends of the common-mode range, and every other bench without mismatch.
 
 ## Trips over mismatch
 
@@ -15,7 +15,7 @@ Mean and σ of the 30 samples, and mean ± 3σ, which is what the trip rows judg
 
 | Crossing, Vcm | Rising trip: mean, σ, ± 3σ | Falling trip: mean, σ, ± 3σ | Hysteresis: mean, σ, ± 3σ |
 |---|---|---|---|
-| ss_reslow, 2.0 V | 0.7572 V, 10.0 mV, 0.7271 to 0.7873 V | 0.6507 V, 10.9 mV, 0.6181 to 0.6834 V | 106.4 mV, 2.5 mV, 98.8 to 114.0 mV |
+| ss_reslow, 2.0 V | 0.7572 V, 10.0 mV, 0.7271 to 0.7873 V | 0.6507 V, 10.9 mV, 0.6182 to 0.6833 V | 106.4 mV, 2.5 mV, 98.9 to 114.0 mV |
 | ss_reslow, 3.0 V | 0.7576 V, 10.5 mV, 0.7260 to 0.7893 V | 0.6509 V, 11.5 mV, 0.6165 to 0.6853 V | 106.7 mV, 2.6 mV, 99.0 to 114.3 mV |
 | ff_reshigh, 2.0 V | 0.7575 V, 9.8 mV, 0.7281 to 0.7870 V | 0.6508 V, 10.7 mV, 0.6186 to 0.6830 V | 106.7 mV, 2.9 mV, 98.0 to 115.5 mV |
 | ff_reshigh, 3.0 V | 0.7575 V, 10.4 mV, 0.7264 to 0.7887 V | 0.6514 V, 11.2 mV, 0.6179 to 0.6850 V | 106.1 mV, 2.4 mV, 98.8 to 113.4 mV |
@@ -28,15 +28,15 @@ At 3σ both trips stay more than 110 mV inside their limits, and the hysteresis 
 | Bench | Figure | ss_reslow | ff_reshigh | Limit |
 |---|---|---|---|---|
 | delay, Vcm 2.0 / 3.0 V | dom_ns | 48.0 / 48.0 ns | 50.1 / 52.1 ns | 150 ns |
-| | rec_ns | 60.2 / 62.0 ns | 70.2 / 72.2 ns | 150 ns |
+| | rec_ns | 60.1 / 61.9 ns | 70.1 / 72.1 ns | 150 ns |
 | noise, -40 / 125 C | noise_uv | 188 / 252 uV | 222 / 294 uV | 500 uV (stretch 300) |
-| wake, 1.62 / 1.98 V | wake_ns | 2149 / 2096 ns | 2191 / 2323 ns | 5000 ns |
+| wake, 1.62 / 1.98 V | wake_ns | 2287 / 2251 ns | 2346 / 2508 ns | 5000 ns |
 | | idle_low_pct (highest) | 0.0009 % | 0.0024 % | 10 % |
-| startup | start_ns | 534 ns | 673 ns | 2000 ns |
+| startup | start_ns | 531 ns | 681 ns | 2000 ns |
 | pattern, both rates, every common mode | errors | 0 | 0 | 0 |
 | bus, -40 / 125 C | rin_kohm (lowest) | 149.9 / 163.6 kOhm | 204.6 / 223.3 kOhm | at least 100 kOhm |
 | | tap_max_v | 1.022 V | 1.022 V | 1.62 V |
-| powerdown | ipd_na | 0.07 nA | 5.4 nA | 1000 nA |
+| powerdown | ipd_na | 0.17 nA | 13.9 nA | 1000 nA |
 | supply | idd_ua (highest) | 11.8 uA | 13.1 uA | 40 uA |
 | att (kird_att alone, over mismatch) | fall_v, mean ± 3σ | 0.6396 to 0.6621 V | 0.6454 to 0.6621 V | 0.635 to 0.675 V |
 | pre (kird_pre alone) | gain | 6.82 | 6.87 | at least 5 |
