@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import kird_model as model  # noqa: E402
-import measure  # noqa: E402
+import waveform  # noqa: E402
 import ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -247,7 +247,7 @@ def characterise_preamplifier(corner, centre):
     span, ramp = 0.04, 10e-6
     low, high = centre - span, centre + span
     turn, back = 1e-6 + ramp, 1e-6 + 2 * ramp
-    waveform = (f"pwl(0 {low:.6f} 1u {low:.6f} {turn} {high:.6f} {back} {low:.6f} {back + 1e-6} 0 "
+    stimulus = (f"pwl(0 {low:.6f} 1u {low:.6f} {turn} {high:.6f} {back} {low:.6f} {back + 1e-6} 0 "
                 f"{back + 3e-6} 0 {back + 4e-6} 2 {back + 6e-6} 2)")
     control = f"""
 .control
@@ -263,7 +263,7 @@ wrdata pre_ramp.txt bus taps output common bias
 .endc
 .end
 """
-    circuit = COPY_CHAIN.format(vcm=BUS_COMMON_MODE, test=waveform)
+    circuit = COPY_CHAIN.format(vcm=BUS_COMMON_MODE, test=stimulus)
     simulate(corner, "pre_ramp", island_deck(corner, "KIRD model: preamplifier transfer", circuit, control))
     sweep = ngspice.table(corner.folder / "pre_ramp.txt", ["time", "bus", "taps", "output", "common", "bias"])
     if np.any(sweep["bias"] < 0.2) or np.any(sweep["bias"] > corner.vdd - 0.1):
@@ -274,10 +274,10 @@ wrdata pre_ramp.txt bus taps output common bias
     down = (time >= turn) & (time <= back)
     crossings = []
     for part, rising in ((up, True), (down, False)):
-        crossings.append(measure.crossing(time[part], sweep["output"][part], 0.0, rising=rising))
+        crossings.append(waveform.crossing(time[part], sweep["output"][part], 0.0, rising=rising))
     offset = float(np.mean([np.interp(t, time, sweep["taps"]) for t in crossings]))
     balance = float(np.mean([np.interp(t, time, sweep["bus"]) for t in crossings]))
-    gain = measure.slope_at(sweep["taps"][up], sweep["output"][up], offset, 0.0025)
+    gain = waveform.slope_at(sweep["taps"][up], sweep["output"][up], offset, 0.0025)
     common = float(np.mean([np.interp(t, time, sweep["common"]) for t in crossings]))
     swing_low = float(np.interp(back + 3e-6, time, sweep["output"]))
     swing_high = float(np.interp(back + 6e-6, time, sweep["output"]))
@@ -321,7 +321,7 @@ def characterise_decision(corner, common, swing_high, swing_low, ramp_rate):
     ramp = 2 * span / ramp_rate
     turn, back = 1e-6 + ramp, 1e-6 + 2 * ramp
     low_hold, rise_step, fall_step, end = back + 0.1e-6, back + 1e-6, back + 2e-6, back + 3e-6
-    waveform = (f"pwl(0 {-span} 1u {-span} {turn:.9f} {span} {back:.9f} {-span} "
+    stimulus = (f"pwl(0 {-span} 1u {-span} {turn:.9f} {span} {back:.9f} {-span} "
                 f"{low_hold:.9f} {swing_low:.6f} {rise_step:.9f} {swing_low:.6f} {rise_step + edge:.9f} "
                 f"{swing_high:.6f} {fall_step:.9f} {swing_high:.6f} {fall_step + edge:.9f} {swing_low:.6f})")
     control = f"""
@@ -338,26 +338,26 @@ wrdata dec.txt pins out logic supply analog
 .endc
 .end
 """
-    circuit = f"vdiff diff 0 {waveform}\n" + DECISION_COPY.format(common=f"{common:.6f}")
+    circuit = f"vdiff diff 0 {stimulus}\n" + DECISION_COPY.format(common=f"{common:.6f}")
     simulate(corner, "dec", island_deck(corner, "KIRD model: decision stage and logic", circuit, control))
     run = ngspice.table(corner.folder / "dec.txt", ["time", "pins", "out", "logic", "supply", "analog"])
     t = run["time"]
     half_dec = float(np.median(run["analog"])) / 2
     half_logic = float(np.median(run["supply"])) / 2
 
-    up_time = measure.crossing(t, run["out"], half_dec, rising=False, after=1e-6)
-    down_time = measure.crossing(t, run["out"], half_dec, rising=True, after=turn)
+    up_time = waveform.crossing(t, run["out"], half_dec, rising=False, after=1e-6)
+    down_time = waveform.crossing(t, run["out"], half_dec, rising=True, after=turn)
     if up_time > turn or down_time > back:
-        raise measure.MeasurementError("the decision stage did not switch on its ramps")
+        raise waveform.MeasurementError("the decision stage did not switch on its ramps")
     threshold_up = float(np.interp(up_time, t, run["pins"]))
     threshold_down = float(np.interp(down_time, t, run["pins"]))
 
-    pins_up = measure.crossing(t, run["pins"], 0.0, rising=True, after=rise_step - 0.1e-6)
-    out_fall = measure.crossing(t, run["out"], half_dec, rising=False, after=pins_up)
-    logic_fall = measure.crossing(t, run["logic"], half_logic, rising=False, after=pins_up)
-    pins_down = measure.crossing(t, run["pins"], 0.0, rising=False, after=fall_step - 0.1e-6)
-    out_rise = measure.crossing(t, run["out"], half_dec, rising=True, after=pins_down)
-    logic_rise = measure.crossing(t, run["logic"], half_logic, rising=True, after=pins_down)
+    pins_up = waveform.crossing(t, run["pins"], 0.0, rising=True, after=rise_step - 0.1e-6)
+    out_fall = waveform.crossing(t, run["out"], half_dec, rising=False, after=pins_up)
+    logic_fall = waveform.crossing(t, run["logic"], half_logic, rising=False, after=pins_up)
+    pins_down = waveform.crossing(t, run["pins"], 0.0, rising=False, after=fall_step - 0.1e-6)
+    out_rise = waveform.crossing(t, run["out"], half_dec, rising=True, after=pins_down)
+    logic_rise = waveform.crossing(t, run["logic"], half_logic, rising=True, after=pins_down)
 
     decision = model.DecisionStage(threshold_up, threshold_down, out_fall - pins_up, out_rise - pins_down)
     logic = model.Logic(logic_fall - out_fall, logic_rise - out_rise)
@@ -421,7 +421,7 @@ wrdata chain.txt bus out vdd
     at_start = float(np.interp(settle, chain["time"], chain["out"]))
     if at_start < half:
         raise ngspice.SimulationError("IDLE was already low when the ramp started")
-    released = measure.crossing(chain["time"], chain["out"], half, rising=False, after=settle)
+    released = waveform.crossing(chain["time"], chain["out"], half, rising=False, after=settle)
     return float(np.interp(released, chain["time"], chain["bus"]))
 
 
@@ -442,8 +442,8 @@ def main():
     frequency = response["frequency"]
     taps_response = response["taps"]
     pre_response = response["output"] / response["taps"]
-    tap_pole = measure.corner_frequency(frequency, taps_response)
-    pre_bandwidth = measure.corner_frequency(frequency, pre_response)
+    tap_pole = waveform.corner_frequency(frequency, taps_response)
+    pre_bandwidth = waveform.corner_frequency(frequency, pre_response)
     input_capacitance = 1 / (2 * math.pi * tap_pole * bus_rise.tap_resistance)
     preamplifier = model.Preamplifier(pre["gain"], pre["offset"], pre_bandwidth, input_capacitance,
                                       pre["swing_high"], pre["swing_low"])
@@ -466,7 +466,7 @@ def main():
 
     # noise: block densities referred to the taps, then to the bus
     noise_frequency = pre_noise["frequency"]
-    pre_blocks = measure.noise_by_block(pre_noise, {
+    pre_blocks = waveform.noise_by_block(pre_noise, {
         "attenuator": ["xatt_copy", "rtesth", "rtestl"],
         "preamplifier": ["xpre_copy"]})
     taps_at_noise = np.interp(np.log(noise_frequency), np.log(frequency), taps_response)
@@ -476,7 +476,7 @@ def main():
     preamplifier_density = pre_blocks["preamplifier"] * to_taps
     bias_density = pre_blocks["other"] * to_taps  # bias island, reference and loads
 
-    dec_blocks = measure.noise_by_block(dec_noise, {"decision": ["xdec_copy"]})
+    dec_blocks = waveform.noise_by_block(dec_noise, {"decision": ["xdec_copy"]})
     dec_gain = dec_noise["onoise_spectrum"] / dec_noise["inoise_spectrum"]
     decision_density = np.interp(np.log(noise_frequency), np.log(dec_noise["frequency"]),
                                  dec_blocks["decision"] / dec_gain ** 2)
@@ -547,5 +547,5 @@ def emit(figures, stream=None):
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, measure.MeasurementError, ValueError) as error:
+    except (ngspice.SimulationError, waveform.MeasurementError, ValueError) as error:
         raise SystemExit(f"model: {error}")

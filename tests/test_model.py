@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import characterise  # noqa: E402
 import kird_model as model  # noqa: E402
-import measure  # noqa: E402
+import waveform  # noqa: E402
 import ngspice  # noqa: E402
 
 # attenuator in units of Ru: Rb is two parallel strings of 3 units
@@ -178,22 +178,22 @@ def test_saturation_keeps_each_side(high, low):
 def test_crossing_tells_the_edges_apart():
     x = np.arange(6.0)
     y = np.array([0, 2, 0, 2, 0, 2])
-    assert measure.crossing(x, y, 1.0, rising=True) == pytest.approx(0.5)
-    assert measure.crossing(x, y, 1.0, rising=False) == pytest.approx(1.5)
-    assert measure.crossing(x, y, 1.0, rising=True, after=2.0) == pytest.approx(2.5)
-    with pytest.raises(measure.MeasurementError):
-        measure.crossing(x, y, 3.0, rising=True)
-    with pytest.raises(measure.MeasurementError):
-        measure.crossing(x, np.array([0, 2, np.nan, 2, 0, 2]), 1.0, rising=True)
+    assert waveform.crossing(x, y, 1.0, rising=True) == pytest.approx(0.5)
+    assert waveform.crossing(x, y, 1.0, rising=False) == pytest.approx(1.5)
+    assert waveform.crossing(x, y, 1.0, rising=True, after=2.0) == pytest.approx(2.5)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.crossing(x, y, 3.0, rising=True)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.crossing(x, np.array([0, 2, np.nan, 2, 0, 2]), 1.0, rising=True)
 
 
 def test_corner_frequency_and_slope():
     frequency = np.logspace(1, 10, 181)
     pole = 11.7e6
     magnitude = 6.9 / np.sqrt(1 + (frequency / pole) ** 2)
-    assert measure.corner_frequency(frequency, magnitude) == pytest.approx(pole, rel=0.01)
+    assert waveform.corner_frequency(frequency, magnitude) == pytest.approx(pole, rel=0.01)
     taps = np.linspace(-0.01, 0.01, 21)
-    assert measure.slope_at(taps, 6.9 * taps + 0.002, 0.0, 0.003) == pytest.approx(6.9)
+    assert waveform.slope_at(taps, 6.9 * taps + 0.002, 0.0, 0.003) == pytest.approx(6.9)
 
 
 def test_noise_by_block_counts_each_device_once():
@@ -208,7 +208,7 @@ def test_noise_by_block_counts_each_device_once():
         "onoise_rtesth": np.array([0.0, 1.0]),
         "onoise_rvref": np.array([1.0, 0.0]),
     }
-    groups = measure.noise_by_block(vectors, {"attenuator": ["xatt_copy", "rtesth"], "preamplifier": ["xpre_copy"]})
+    groups = waveform.noise_by_block(vectors, {"attenuator": ["xatt_copy", "rtesth"], "preamplifier": ["xpre_copy"]})
     assert groups["preamplifier"] == pytest.approx([9.0, 9.0])
     assert groups["attenuator"] == pytest.approx([16.0, 17.0])
     assert groups["other"] == pytest.approx([1.0, 0.0])
