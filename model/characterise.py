@@ -16,6 +16,9 @@ import ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# the routed logic, as spice/kird.spice includes it
+CTRL_NETLIST = ROOT / "build/flow/kird_ctrl.spice"
+
 # Trips are given at the recessive level of a CAN bus, and also at the top of the common-mode
 # range, where unequal attenuation on the two sides turns the most common mode into differential.
 BUS_COMMON_MODE = 2.5
@@ -43,7 +46,7 @@ class Corner:
         # the kit's standard cells, with the decap and fill cells that a routed netlist may hold
         library = pdk_root / "sky130A/libs.ref/sky130_fd_sc_hd/spice"
         self.cells = sorted(library.glob("*.spice"))
-        for path in (self.header, self.netlist, library / "sky130_fd_sc_hd.spice"):
+        for path in (self.header, self.netlist, library / "sky130_fd_sc_hd.spice", CTRL_NETLIST):
             if not path.is_file():
                 raise SystemExit(f"model: {path} is missing")
 
@@ -186,8 +189,8 @@ def check_macro(values, corner):
 # Preamplifier and decision stage
 
 ISLAND = """
-* bias: the macro's reference, power switch and bias blocks. Two kit gates give en and en_n as
-* kird_ctrl does with PD low, so these decks do not depend on the logic netlist.
+* bias: the macro's reference, power switch and bias blocks, with the routed logic giving en and en_n
+* and gating the decision copy's output onto the IDLE load
 vvdd vdd 0 {vdd}
 vvref vref_source 0 {vref}
 rvref vref_source vref 100
@@ -195,13 +198,7 @@ vpd pd_drive 0 0
 rpd pd_drive pd 1k
 xbias vdda 0 vbp kird_bias
 xpwr vdd vdda 0 vref vref_sw vbp en en_n done kird_pwr
-xenable pd 0 0 vdd vdd en sky130_fd_sc_hd__inv_2
-xenable_n pd 0 0 vdd vdd en_n sky130_fd_sc_hd__buf_4
-"""
-
-LOGIC_LOAD = """
-* the logic's and3b gate with PD low and done high, driving the IDLE load
-xlogic_copy 0 dec_out done 0 0 vdd vdd logic_out sky130_fd_sc_hd__and3b_2
+xctrl done en en_n logic_out dec_out pd 0 vdd kird_ctrl
 xlogic_load logic_out 0 0 vdd vdd logic_out_n sky130_fd_sc_hd__inv_4
 clogic_load logic_out 0 50f
 """
@@ -233,7 +230,7 @@ xdec_copy vdda 0 vref_sw vbp en en_n dec_inp dec_inn vhys_copy dec_out kird_dec
 
 
 def island_deck(corner, title, circuit, control):
-    return f"{title}\n{corner.includes()}" + ISLAND + circuit + LOGIC_LOAD + control
+    return f"{title}\n{corner.includes()}.include {CTRL_NETLIST}\n" + ISLAND + circuit + control
 
 
 def characterise_preamplifier(corner, centre):

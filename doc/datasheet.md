@@ -74,7 +74,7 @@ The figures come from the sign-off run `signoff run signoff/kird.toml`, which pa
 | Input resistance of each line | powered or down, -40 and 125 C | 153.2 | 177.7 | 224.5 | at least 100 | kOhm | extracted core |
 | Tap voltage, both lines at 5 V | | 0.888 | 1.022 | 1.022 | 1.62 | V | extracted core |
 | Bit errors over the 20-bit CAN pattern | 83.33 kbit/s and 1 Mbit/s, Vcm 2.0, 2.5, 3.0 V | 0 | 0 | 0 | 0 | | extracted core |
-| Model against transistors, rising trip | Vcm 2.5 V | 0.0002 | 0.0002 | 0.0005 | 20 | mV | model |
+| Model against transistors, rising trip | Vcm 2.5 V | 0.00001 | 0.0001 | 0.0005 | 20 | mV | model |
 | False IDLE releases on an idle bus | 50 mV rms in 1 MHz | 9.5e-45 | 1.0e-44 | 1.2e-44 | printed | 1/s | model |
 | Model falling trip | Vcm 3.0 V | 0.6508 | 0.6510 | 0.6514 | 0.5 to 0.8 | V | model |
 | Logic testbench failures and unknown outputs after reset | RTL and routed netlist | 0 | 0 | 0 | 0 | | RTL, routed netlist |
@@ -116,14 +116,14 @@ At tt the trips have a σ of 10 to 11 mV at the bus, and the hysteresis a σ of 
 
 ## Python model
 
-model/kird_model.py predicts the trips, the hysteresis, both delays and the noise from block parameters, and model/characterise.py measures those parameters at each sign-off corner on the same extracted blocks. The attenuator's ratios come from operating points of kird_att, vref_sw and the vhys levels from the biased macro, the preamplifier's gain, offset, bandwidth and input capacitance from its own runs loaded by kird_dec, and the decision stage's thresholds and delays from its own runs. Each block's noise comes from .noise. The model's rising trip is checked against one whole-chain ramp in the same command.
+model/kird_model.py predicts the trips, the hysteresis, both delays and the noise from block parameters, and model/characterise.py measures those parameters at each sign-off corner on the same extracted blocks. The blocks are biased by the real kird_bias and kird_pwr, with the routed kird_ctrl giving the enables and driving the IDLE load. The attenuator's ratios come from operating points of kird_att, vref_sw and the vhys levels from the biased macro, the preamplifier's gain, offset, bandwidth and input capacitance from its own runs loaded by kird_dec, and the decision stage's thresholds and delays from its own runs. Each block's noise comes from .noise. The model's rising trip is checked against one whole-chain ramp in the same command.
 
 | Model figure (Vcm 2.5 V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Rising trip | 0.7568 V | 0.7571 V | 0.7562 V |
 | Falling trip | 0.6510 V | 0.6508 V | 0.6514 V |
 | Hysteresis | 105.9 mV | 106.3 mV | 104.8 mV |
-| Delay to IDLE release / assertion | 50.0 / 66.2 ns | 66.3 / 84.6 ns | 40.1 / 53.8 ns |
+| Delay to IDLE release / assertion | 49.9 / 66.0 ns | 66.3 / 84.8 ns | 40.1 / 53.9 ns |
 | Bus-referred noise at the corner's temperature | 233 uV | 216 uV | 255 uV |
 | Preamplifier gain | 6.90 | 6.33 | 7.29 |
 

@@ -95,6 +95,6 @@ At ss, -40 C and 1.62 V the detector's delay rose from 46 and 60 ns (schematic) 
 
 ## Model: block sweeps too slow for a command bench
 
-The model's first preamplifier characterisation was a .dc sweep, which took 42 s at one corner because nearly every point needed gmin stepping, and its decision-stage decks built on the whole macro took 72 s. The preamplifier's offset and gain now come from a slow transient ramp up and down, with the offset taken as the mean of the two crossings. The preamplifier and decision decks are biased by an island of the real kird_bias and kird_pwr, with kit gates in place of kird_ctrl. The whole model bench then takes about 55 s a corner on one thread.
+The model's first preamplifier characterisation was a .dc sweep, which took 42 s at one corner because nearly every point needed gmin stepping, and its decision-stage decks built on the whole macro took 72 s. The preamplifier's offset and gain now come from a slow transient ramp up and down, with the offset taken as the mean of the two crossings. The preamplifier and decision decks are biased by an island of the real kird_bias and kird_pwr, with the routed kird_ctrl giving the enables. The whole model bench then takes about 55 s a corner on one thread.
 
 ngspice keeps the per-device noise contributions only when .noise has pts_per_summary = 1, and names them with both '.' and '_' separators. The model groups them by block under both forms, and the grouped sum must equal the total output noise.
