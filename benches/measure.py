@@ -21,6 +21,9 @@ def read_table(path, columns):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows of data")
     names = [name.lower() for name in lines[0]]
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(names):
+            raise MeasureError(f"{path}: row {number} has {len(line)} fields for the {len(names)} named columns")
     try:
         data = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError as error:

@@ -4,9 +4,13 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
 
 
 class SimulationError(RuntimeError):
@@ -73,25 +77,11 @@ def scalars(output, names):
 
 
 def table(path, columns):
-    """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of arrays."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path.name} was not written")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise SimulationError(f"{path.name} holds no data")
-    header = lines[0].split()
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise SimulationError(f"{path.name} has no column {', '.join(missing)}")
-    rows = []
-    for line in lines[1:]:
-        fields = line.split()
-        if len(fields) != len(header):
-            raise SimulationError(f"{path.name}: a row has {len(fields)} fields for {len(header)} columns")
-        rows.append([parse_number(field) for field in fields])
-    data = np.array(rows)
-    return {name: data[:, header.index(name)] for name in header}
+    """The named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        return measure.read_table(path, columns)
+    except measure.MeasureError as error:
+        raise SimulationError(str(error)) from None
 
 
 def raw_ascii(path):

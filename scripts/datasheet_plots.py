@@ -20,6 +20,9 @@ import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
 SCRIPT = "scripts/datasheet_plots.py"
 CONFIG = "signoff/kird.toml"
 LIMITS = ROOT / "signoff/kird.limits.toml"
@@ -108,32 +111,20 @@ def figure(log, name, count=1):
 
 
 def read_data(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, the scale first."""
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, exactly these and the scale rising."""
     lines = [line for line in read_text(path).splitlines() if line.strip()]
     if not lines:
         raise DataError(f"{path} is empty")
     header = lines[0].split()
     if header != list(names):
         raise DataError(f"{path}: columns {header}, expected {list(names)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise DataError(f"{path} line {number}: {len(fields)} columns, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise DataError(f"{path} line {number}: not a number in {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise DataError(f"{path} holds fewer than two rows")
-
-    table = np.array(rows)
-    if not np.isfinite(table).all():
-        raise DataError(f"{path} holds values that are not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
+    try:
+        table = measure.read_table(path, names)
+    except measure.MeasureError as error:
+        raise DataError(str(error)) from None
+    if np.any(np.diff(table[names[0]]) <= 0):
         raise DataError(f"{path}: {names[0]} does not rise row by row")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    return table
 
 
 def run_view(folder):

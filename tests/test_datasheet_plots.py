@@ -85,15 +85,22 @@ def test_data_missing(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     (" idle ", " pd ", "columns"),
-    ("4.0000000000e-01  1.8000000000e+00 \n", "4.0000000000e-01\n", "columns, expected 3"),
-    ("1.5000000000e-04", "1.5000000000e-0x", "not a number"),
-    ("2.5000000000e-04", "1.5000000000e-04", "does not rise"),
-    ("9.0000000000e-01", "nan", "not finite"),
+    ("4.0000000000e-01  1.8000000000e+00 \n", "4.0000000000e-01\n", "2 fields for the 3 named columns"),
+    ("1.5000000000e-04", "1.5000000000e-0x", "unreadable number"),
+    ("2.5000000000e-04", "1.5000000000e-04", "time runs backwards"),
+    ("9.0000000000e-01", "nan", "non-finite value"),
 ])
 def test_data_garbled(tmp_path, old, new, message):
     path = tmp_path / "trip.dat"
     path.write_text((TRIP / "trip.dat").read_text().replace(old, new, 1))
     with pytest.raises(plots.DataError, match=message):
+        plots.read_data(path, ["time", "drive", "idle"])
+
+
+def test_data_repeated_time(tmp_path):
+    path = tmp_path / "trip.dat"
+    path.write_text(" time drive idle\n 0 0.4 1.8\n 1e-6 0.4 1.8\n 1e-6 0.5 1.8\n")
+    with pytest.raises(plots.DataError, match="does not rise"):
         plots.read_data(path, ["time", "drive", "idle"])
 
 

@@ -158,6 +158,13 @@ def test_garbled_file_fails(tmp_path):
     assert measure.main(["pattern", str(bad), "--rate", "1e6"]) == 1
 
 
+def test_short_row_fails(tmp_path):
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(drive) v(idle) v(supply)\n0 0 1.8 1.8\n1e-9 0 1.8\n2e-9 0 1.8 1.8\n")
+    with pytest.raises(measure.MeasureError, match="row 3 has 3 fields for the 4 named columns"):
+        measure.read_table(bad, ["time", "drive"])
+
+
 def test_missing_column_fails(tmp_path):
     time, drive, idle, supply = can_waveforms(1e6, 100e-9)
     data = write(tmp_path / "pattern.txt", {"time": time, "v(drive)": drive, "v(supply)": supply})
