@@ -11,7 +11,7 @@ vpd pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 15u 0 15.005u {vdd} 20u {vdd} 20.00
 vdrive drive 0 pwl(0 0 17u 0 17.02u 2)
 
 .control
-save v(idle) v(pd) v(vdd)
+save v(idle) v(pd) v(vdd) v(drive)
 tran 1n 30u 0 5n
 let half = v(vdd)[0]/2
 meas tran wake trig v(pd) val=$&half fall=1 targ v(idle) val=$&half rise=1 td=5u
@@ -27,7 +27,7 @@ if time[length(time) - 1] > 29.99e-6
   let idle_low_pct = dominant/v(vdd)[0]*100
   print idle_low_pct
 
-  * PD and IDLE on a 50 ns grid for the datasheet plots
+  * PD, IDLE and the bus drive on a 50 ns grid for the datasheet plots
   set wr_singlescale
   set wr_vecnames
   set tranplot = $curplot
@@ -36,7 +36,8 @@ if time[length(time) - 1] > 29.99e-6
   setscale time
   let pd = interpolate({$tranplot}.v(pd))
   let idle = interpolate({$tranplot}.v(idle))
-  wrdata wake.dat pd idle
+  let drive = interpolate({$tranplot}.v(drive))
+  wrdata wake.dat pd idle drive
 end
 .endc
 .end

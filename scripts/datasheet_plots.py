@@ -176,22 +176,6 @@ def run_params(folder):
     return params
 
 
-def pwl_crossing(folder, source, level):
-    """Time at which the pwl of source in run.sp first rises through level."""
-    text = read_text(Path(folder) / "run.sp")
-    match = re.search(rf"^{source}\s+\S+\s+\S+\s+pwl\s*\(([^)]*)\)", text, re.M | re.I)
-    if not match:
-        raise DataError(f"{folder}/run.sp has no pwl source {source}")
-    numbers = [spice_number(word) for word in match[1].split()]
-    if len(numbers) < 4 or len(numbers) % 2:
-        raise DataError(f"{folder}/run.sp: the pwl of {source} is not pairs of time and value")
-    points = list(zip(numbers[0::2], numbers[1::2]))
-    for (start, low), (end, high) in zip(points, points[1:]):
-        if low < level <= high:
-            return start + (end - start) * (level - low) / (high - low)
-    raise DataError(f"{folder}/run.sp: {source} never rises through {level}")
-
-
 def crossing(time, values, level, rising):
     """First time values cross level in the given direction, linearly interpolated."""
     above = values >= level
@@ -371,11 +355,11 @@ def plot_wake(runs, doc):
     figures = {}
     dominant = None
     for number, folder in enumerate(folders):
-        data = read_data(folder / "wake.dat", ["time", "pd", "idle"])
+        data = read_data(folder / "wake.dat", ["time", "pd", "idle", "drive"])
         wake = figure(folder / "run.log", "wake_ns")
         vdd = spice_number(run_params(folder)["vdd"])
         figures[folder.name] = wake
-        dominant = pwl_crossing(folder, "vdrive", 1.0)
+        dominant = crossing(data["time"], data["drive"], 1.0, rising=True)
 
         color = f"C{number}"
         time_us = data["time"] * 1e6

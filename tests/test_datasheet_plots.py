@@ -147,18 +147,10 @@ def test_run_deck_known_answer():
     # the later .param line wins, as in ngspice
     assert params["vcm"] == "3.0" and params["vdd"] == "1.8" and params["temp"] == "27"
     assert plots.run_conditions(TRIP) == "tt, 1.8 V, 27 C"
-    assert plots.pwl_crossing(TRIP, "vdrive", 0.7) == pytest.approx(150e-6)
 
 
 def test_run_deck_garbled(tmp_path):
     folder = copy(TRIP, tmp_path / "tt")
-    with pytest.raises(plots.DataError, match="never rises"):
-        plots.pwl_crossing(folder, "vdrive", 1.5)
-    with pytest.raises(plots.DataError, match="no pwl source"):
-        plots.pwl_crossing(folder, "vpd", 0.9)
-    edit(folder / "run.sp", "300u 1.0 600u", "300u 1.0 u600")
-    with pytest.raises(plots.DataError, match="not a SPICE number"):
-        plots.pwl_crossing(folder, "vdrive", 0.7)
     edit(folder / "run.sp", "* run at ", "* ")
     with pytest.raises(plots.DataError, match="corner"):
         plots.run_conditions(folder)
@@ -168,6 +160,12 @@ def test_run_deck_garbled(tmp_path):
                                          ("20n", 20e-9), ("1.5e-3", 1.5e-3), ("10k", 1e4), ("3V", 3)])
 def test_spice_number(text, value):
     assert plots.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["u600", "", "1.2.3", "{vdd}"])
+def test_spice_number_garbled(text):
+    with pytest.raises(plots.DataError, match="not a SPICE number"):
+        plots.spice_number(text)
 
 
 def test_crossing_known_answer():
