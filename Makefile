@@ -12,9 +12,18 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --
 .PHONY: all netlists ctrl layout layout-pictures datasheet requirements demo test crossings clean
 all: netlists ctrl layout
 
-# Python packages for the measurement scripts, the model and the tests
-requirements:
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+# Python packages for the measurement scripts, the model and the tests, in a virtual
+# environment of the build: a distribution's python3 refuses pip outside one. Its bin
+# comes first on PATH for every Python step, signoff's post and command benches too.
+VENV := build/venv
+VENV_STAMP := $(VENV)/requirements.txt
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+requirements: $(VENV_STAMP)
+$(VENV_STAMP): requirements.txt
+	@rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 # The CAN pattern at the typical corner, both rates and every common mode
 demo: requirements all
