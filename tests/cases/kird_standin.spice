@@ -43,6 +43,12 @@ bvdda vdda VSS V = V(VDD)
 bvbp vbp VSS V = V(VDD) - 0.7
 bvref_sw vref_sw VSS V = 1.2
 
+* inner nets that the benches' wire loads reach
+ridle_raw idle_raw VSS 1meg
+rdone done VSS 1meg
+ren en VSS 1meg
+ren_n en_n VSS 1meg
+
 * supply, 10 uA plus 5 uA per volt of bus differential awake, 100 nA plus 200 nA on a dominant bus asleep
 bsupply VDD VSS I = V(awake)*(10u + 5u*(V(CANH) - V(CANL))) + V(sleep)*(100n + 200n*(1 - V(decision_far)))
 
