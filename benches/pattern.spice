@@ -1,4 +1,4 @@
-KIRD function: the 20-bit CAN pattern, with bit errors and extra IDLE edges counted by measure.py
+KIRD function: the 20-bit CAN pattern, with bit errors, extra IDLE edges and recessive widths from measure.py
 .include ../spice/kird.spice
 .include rig.spice
 .include bus_drive.spice
@@ -9,8 +9,11 @@ vvdd vdd 0 {vdd}
 vpd pd_drive 0 0
 vdrive drive pattern 0
 
-* Two recessive bits, the pattern and two more; the step is bounded by half a bus edge.
-.tran 1n {24/rate} 0 10n
+* Two recessive bits, the pattern and two more. The drive's corners are breakpoints, which cut the
+* step at every bus edge, so between edges it may grow to a twentieth of a bit. trtol = 1 keeps
+* IDLE's own edges within about 0.5 ns of a run with a 0.5 ns step, as the bit symmetry rows need.
+.options trtol=1
+.tran {0.01/rate} {24/rate} 0 {0.05/rate}
 
 .control
 save v(idle) v(vdd) v(drive)
