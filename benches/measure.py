@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures that ngspice's .meas can't give: bit errors over a CAN pattern, and reference settling."""
+"""Figures that ngspice's .meas can't give: bit errors and bit symmetry over a CAN pattern, and reference settling."""
 
 import argparse
 import sys
@@ -89,6 +89,42 @@ def pattern_errors(time, drive, idle, supply, rate, bits):
     return wrong, max(0, idle_edges - wanted_edges)
 
 
+def recessive_widths(time, drive, idle, supply, rate, bits):
+    """IDLE's width over each recessive run of the pattern minus the run's length, in seconds, in order.
+
+    A run counts when a dominant bit stands on both sides of it inside the pattern, so the
+    leading and trailing recessive bits are left out. It starts where the drive falls through
+    its mid level and ends where it rises again. IDLE must rise across half the supply once
+    inside the run and fall once between its end and the next run; anything else is an error,
+    because the width would then be undefined.
+    """
+    if rate <= 0 or not bits or set(bits) - {"0", "1"}:
+        raise MeasureError("the rate must be positive and the pattern a string of 0 and 1")
+    period = 1.0 / rate
+    if drive.max() - drive.min() < 0.5:
+        raise MeasureError("the drive never changes level, so there is no pattern")
+    threshold = (drive.max() + drive.min()) / 2
+    drive_edges = crossings(time, drive, threshold)
+    idle_edges = crossings(time, idle - supply / 2, 0.0)
+    expected = [len(run) for run in bits.strip("1").split("0") if run]
+
+    runs = [(start, end) for (start, down), (end, up) in zip(drive_edges, drive_edges[1:]) if down < 0 and up > 0]
+    lengths = [round((end - start) / period) for start, end in runs]
+    if lengths != expected:
+        raise MeasureError(f"the drive's recessive runs are {lengths} bits long, not {expected} as in {bits}")
+
+    widths = []
+    for index, (start, end) in enumerate(runs):
+        after = runs[index + 1][0] if index + 1 < len(runs) else time[-1]
+        rises = [t for t, sense in idle_edges if sense > 0 and start < t < end]
+        falls = [t for t, sense in idle_edges if sense < 0 and end < t < after]
+        if len(rises) != 1 or len(falls) != 1:
+            raise MeasureError(f"IDLE rises {len(rises)} and falls {len(falls)} times about the recessive run at "
+                               f"{start:.4g} s, where it must do each once")
+        widths.append(falls[0] - rises[0] - lengths[index] * period)
+    return widths
+
+
 # reference start-up
 
 def settling(time, current, enable, supply, typical, band=0.05, tail=500e-9):
@@ -148,6 +184,15 @@ def main(argv=None):
             print(f"wrong_bits = {wrong}")
             print(f"extra_edges = {extra}")
             print(f"errors = {wrong + extra}")
+            # a glitch or a missed bit leaves the widths undefined, so those rows get no figure
+            try:
+                widths = recessive_widths(table["time"], table["drive"], table["idle"], table["supply"],
+                                          args.rate, args.bits)
+            except MeasureError as error:
+                print(f"no symmetry figure: {error}")
+            else:
+                print(f"symmetry_short_ns = {min(widths) * 1e9:.2f}")
+                print(f"symmetry_long_ns = {max(widths) * 1e9:.2f}")
         else:
             table = read_table(args.data, ["time", "iref", "pd", "supply"])
             delay, why = settling(table["time"], table["iref"], table["pd"], table["supply"], args.typical)

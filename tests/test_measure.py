@@ -84,6 +84,103 @@ def test_pattern_run_too_short_fails():
         measure.pattern_errors(time[keep], drive[keep], idle[keep], supply[keep], 1e6, measure.CAN_PATTERN)
 
 
+# bit symmetry
+
+def fd_waveforms(rate, assert_delay, release_delays, bits=PATTERN, lead=2, tail=2, edge=20e-9, step=1e-9):
+    """Drive with 20 ns edges, and an IDLE that rises assert_delay after each recessive run starts
+    and falls release_delays[k] after the k-th run ends (the mid points of the drive's edges)."""
+    period = 1 / rate
+    levels = [1] * lead + list(bits) + [1] * tail
+    time = np.arange(0, len(levels) * period, step)
+    corners_t, corners_v = [0.0], [2.0 * (1 - levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            corners_t += [index * period, index * period + edge]
+            corners_v += [corners_v[-1], 2.0 * (1 - levels[index])]
+    corners_t.append(time[-1])
+    corners_v.append(corners_v[-1])
+    drive = np.interp(time, corners_t, corners_v)
+
+    # the leading recessive bits release after the smallest delay, and the trailing run never ends
+    idle = np.zeros_like(time)
+    runs, start = [], -assert_delay
+    for index in range(1, len(levels)):
+        if levels[index] and not levels[index - 1]:
+            start = index * period + edge / 2
+        elif not levels[index] and levels[index - 1]:
+            runs.append((start, index * period + edge / 2))
+    runs.append((start, 2 * time[-1]))
+    for (start, end), release in zip(runs, [min(release_delays)] + list(release_delays) + [0]):
+        idle[(time >= start + assert_delay) & (time < end + release)] = VDD
+    return time, drive, idle, np.full_like(time, VDD)
+
+
+def test_symmetry_known_answer_at_5_mbit():
+    # a recessive run reads short by the assertion delay less the release delay
+    widths = measure.recessive_widths(*fd_waveforms(5e6, 86e-9, [66e-9] * 4), rate=5e6, bits=measure.CAN_PATTERN)
+    assert len(widths) == 4
+    assert widths == pytest.approx([-20e-9] * 4, abs=1.5e-9)
+
+
+def test_symmetry_sign_follows_the_delays():
+    widths = measure.recessive_widths(*fd_waveforms(2e6, 40e-9, [70e-9] * 4), rate=2e6, bits=measure.CAN_PATTERN)
+    assert widths == pytest.approx([30e-9] * 4, abs=1.5e-9)
+
+
+def test_symmetry_unequal_widths_in_both_orders():
+    releases = [60e-9, 95e-9, 70e-9, 80e-9]
+    for order in (releases, releases[::-1]):
+        widths = measure.recessive_widths(*fd_waveforms(5e6, 80e-9, order), rate=5e6, bits=measure.CAN_PATTERN)
+        expected = [release - 80e-9 for release in order]
+        assert widths == pytest.approx(expected, abs=1.5e-9)
+        assert min(widths) == pytest.approx(-20e-9, abs=1.5e-9)
+        assert max(widths) == pytest.approx(15e-9, abs=1.5e-9)
+
+
+def test_symmetry_counts_run_lengths_in_bits():
+    # the five-bit run must not be taken for a one-bit run of five times the width
+    time, drive, idle, supply = fd_waveforms(5e6, 86e-9, [66e-9] * 4)
+    widths = measure.recessive_widths(time, drive, idle, supply, 5e6, measure.CAN_PATTERN)
+    assert max(abs(width) for width in widths) < 25e-9
+
+
+def test_symmetry_inverted_idle_fails():
+    time, drive, idle, supply = fd_waveforms(5e6, 86e-9, [66e-9] * 4)
+    with pytest.raises(measure.MeasureError, match="IDLE rises"):
+        measure.recessive_widths(time, drive, VDD - idle, supply, 5e6, measure.CAN_PATTERN)
+
+
+def test_symmetry_missed_run_fails():
+    time, drive, idle, supply = fd_waveforms(5e6, 86e-9, [66e-9] * 4)
+    idle[(time > 0.6e-6) & (time < 0.95e-6)] = 0.0  # the first one-bit run, 0.6 to 0.8 us, and its release
+    with pytest.raises(measure.MeasureError, match="IDLE rises 0"):
+        measure.recessive_widths(time, drive, idle, supply, 5e6, measure.CAN_PATTERN)
+
+
+def test_symmetry_other_pattern_fails():
+    with pytest.raises(measure.MeasureError, match="recessive runs"):
+        measure.recessive_widths(*fd_waveforms(5e6, 86e-9, [66e-9] * 4), rate=5e6, bits="1" + measure.CAN_PATTERN[1:])
+
+
+def test_symmetry_cli_prints_shortest_and_longest(tmp_path, capsys):
+    time, drive, idle, supply = fd_waveforms(5e6, 80e-9, [60e-9, 95e-9, 70e-9, 80e-9])
+    data = write(tmp_path / "pattern.txt", {"time": time, "v(drive)": drive, "v(idle)": idle, "v(supply)": supply})
+    assert measure.main(["pattern", str(data), "--rate", "5e6"]) == 0
+    out = capsys.readouterr().out
+    assert "errors = 0" in out
+    assert float(out.split("symmetry_short_ns =")[1].split()[0]) == pytest.approx(-20, abs=1.5)
+    assert float(out.split("symmetry_long_ns =")[1].split()[0]) == pytest.approx(15, abs=1.5)
+
+
+def test_symmetry_cli_glitch_gives_no_figure(tmp_path, capsys):
+    time, drive, idle, supply = can_waveforms(1e6, 100e-9)
+    idle[(time > 5.3e-6) & (time < 5.35e-6)] = 0.0
+    data = write(tmp_path / "pattern.txt", {"time": time, "v(drive)": drive, "v(idle)": idle, "v(supply)": supply})
+    assert measure.main(["pattern", str(data), "--rate", "1e6"]) == 0
+    out = capsys.readouterr().out
+    assert "no symmetry figure" in out and "symmetry_short_ns" not in out
+
+
 # start-up
 
 def startup_waveforms(tau=200e-9, final=1e-6, ramp_final=None, overshoot=0.0, step=2e-9):
