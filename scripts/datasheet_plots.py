@@ -26,7 +26,7 @@ import measure  # noqa: E402
 SCRIPT = "scripts/datasheet_plots.py"
 CONFIG = "signoff/kird.toml"
 LIMITS = ROOT / "signoff/kird.limits.toml"
-DRAWN = ("kird_att", "kird_pre", "kird_dec")
+DRAWN = ("kird_att", "kird_bias", "kird_pre", "kird_dec", "kird_pwr")
 
 # Every run has its own folder, build/signoff/datasheet_NAME. -j 2 keeps to two simulations at once.
 RUNS = {
@@ -35,10 +35,13 @@ RUNS = {
     "noise": ["noise", "--corner", "tt,ss_cold", "--at", "temp=125"],
     "wake": ["wake", "--corner", "tt"],
     "mismatch": ["trip", "--corner", "tt"],
+    "fd": ["pattern", "--corner", "tt,ss_cold", "--at", "rate=5e6"],
 }
 JOBS = 2
 
 DELAY_VCM = "3.0"
+FD_VCM = "2.5"
+FD_BITS = 12
 NOISE_TOLERANCE = 0.02
 
 WIDTH, HEIGHT, DPI = 6.4, 4.0, 100
@@ -137,7 +140,7 @@ def run_view(folder):
         if re.search(rf"^\* {cell}, extracted\b", text, re.M):
             extracted.append(cell)
     if len(extracted) == len(DRAWN):
-        return "extracted core"
+        return "extracted blocks"
     if not extracted:
         return "schematic"
     return "extracted " + ", ".join(extracted) + ", the rest schematic"
@@ -237,7 +240,7 @@ def finish(fig, path, title, view, run, conditions):
 
 
 def corner_of(folder):
-    return re.split(r"_(?:vcm|temp|vdd)_", folder.name)[0]
+    return re.split(r"_(?:vcm|temp|vdd|rate)_", folder.name)[0]
 
 
 def corner_order(run):
@@ -425,7 +428,46 @@ def plot_mismatch(runs, doc):
     return figures
 
 
-PLOTS = {"trip": plot_trip, "delay": plot_delay, "noise": plot_noise, "wake": plot_wake, "mismatch": plot_mismatch}
+def plot_fd(runs, doc):
+    folders = [folder for folder in bench_folders(runs, "fd", "pattern") if folder.name.endswith(f"_vcm_{FD_VCM}")]
+    if not folders:
+        raise DataError(f"no pattern run at vcm {FD_VCM}")
+    folders.sort(key=corner_order("fd"))
+    fig, axes = plt.subplots(2, 1, figsize=(WIDTH, HEIGHT), dpi=DPI, sharex=True, height_ratios=(1, 2))
+    figures = {}
+    for number, folder in enumerate(folders):
+        data = read_data(folder / "pattern.txt", ["time", "v(drive)", "v(idle)", "supply"])
+        log = folder / "run.log"
+        if figure(log, "errors") != 0:
+            raise DataError(f"{log}: the pattern has bit errors")
+        rate = spice_number(run_params(folder)["rate"])
+        short, long = figure(log, "symmetry_short_ns"), figure(log, "symmetry_long_ns")
+        corner = corner_of(folder)
+        figures[corner] = f"{short:.1f} to {long:.1f} ns"
+
+        # from half a bit before the pattern's first edge, over the first FD_BITS bits
+        start = crossing(data["time"], data["v(drive)"], 1.0, rising=True) - 0.5 / rate
+        keep = (data["time"] >= start) & (data["time"] <= start + (FD_BITS + 0.5) / rate)
+        time_ns = (data["time"][keep] - start) * 1e9
+        if number == 0:
+            axes[0].plot(time_ns, data["v(drive)"][keep], color="0.4")
+        axes[1].plot(time_ns, data["v(idle)"][keep], color=f"C{number}",
+                     label=f"{corner} ({run_conditions(folder)}), widths {short:+.1f} to {long:+.1f} ns")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("CANH - CANL (V)")
+    axes[1].set_ylabel("IDLE (V)")
+    axes[1].set_xlabel("Time (ns)")
+    axes[1].set_xlim(time_ns[0], time_ns[-1])
+    axes[1].legend(loc="lower right", fontsize=6.5, title="recessive run width minus its bit times",
+                   title_fontsize=6.5)
+    finish(fig, doc / "datasheet_fd.png", f"IDLE over the CAN pattern at {rate / 1e6:g} Mbit/s",
+           one_view(folders), "fd", f"pattern bench at {' and '.join(map(corner_of, folders))}, vcm {FD_VCM} V")
+    return figures
+
+
+PLOTS = {"trip": plot_trip, "delay": plot_delay, "noise": plot_noise, "wake": plot_wake, "mismatch": plot_mismatch,
+         "fd": plot_fd}
 
 
 def main(argv=None):

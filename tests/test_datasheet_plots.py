@@ -123,12 +123,12 @@ def test_noise_integral_known_answer():
 # run decks and cells
 
 def test_run_view(tmp_path):
-    assert plots.run_view(TRIP) == "extracted core"
+    assert plots.run_view(TRIP) == "extracted blocks"
     folder = copy(TRIP, tmp_path / "tt")
     edit(folder / "cells.spice", "* kird_pre, extracted by Magic", "* kird_pre")
-    assert plots.run_view(folder) == "extracted kird_att, kird_dec, the rest schematic"
-    edit(folder / "cells.spice", "* kird_att, extracted by Magic", "* kird_att")
-    edit(folder / "cells.spice", "* kird_dec, extracted by Magic", "* kird_dec")
+    assert plots.run_view(folder) == "extracted kird_att, kird_bias, kird_dec, kird_pwr, the rest schematic"
+    for cell in ("kird_att", "kird_bias", "kird_dec", "kird_pwr"):
+        edit(folder / "cells.spice", f"* {cell}, extracted by Magic", f"* {cell}")
     assert plots.run_view(folder) == "schematic"
 
 
@@ -261,6 +261,48 @@ def test_failed_sim_fails(tmp_path, monkeypatch, capsys):
     assert commands[0][-4:] == ["-j", "2", "--out", str(runs / "datasheet_trip")]
     assert "failed with exit status 2" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
+
+
+def fd_run(runs, errors=0):
+    """A 5 Mbit/s pattern run at tt whose IDLE follows the bus 80 ns after each edge."""
+    folder = runs / "datasheet_fd/spec/pattern/tt_rate_5000000.0_vcm_2.5"
+    folder.mkdir(parents=True)
+    shutil.copy(TRIP / "cells.spice", folder / "cells.spice")
+    (folder / "run.sp").write_text((TRIP / "run.sp").read_text().replace(".end\n", ".param vcm=2.5 rate=5e6\n.end\n"))
+    (folder / "run.log").write_text(f"errors = {errors}\nsymmetry_short_ns = -20.5\nsymmetry_long_ns = -11.2\n")
+    period = 200e-9
+    bits = [1, 1] + [int(bit) for bit in "01011111000001011001"] + [1, 1]
+    time = np.arange(0, len(bits) * period, 1e-9)
+    drive = 2.0 * (1 - np.array([bits[int(t / period)] for t in time]))
+    idle = 1.8 * np.array([bits[max(0, int((t - 80e-9) / period))] for t in time])
+    rows = np.column_stack([time, drive, idle, np.full_like(time, 1.8)])
+    (folder / "pattern.txt").write_text("time v(drive) v(idle) supply\n"
+                                        + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return folder
+
+
+def test_fd_plot_from_case(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    fd_run(runs)
+    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "fd"]) == 0
+    assert (tmp_path / "datasheet_fd.png").stat().st_size > 10_000
+    assert "tt: -20.5 to -11.2 ns" in capsys.readouterr().out
+
+
+def test_fd_plot_refuses_a_run_with_errors(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    fd_run(runs, errors=2)
+    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "fd"]) == 1
+    assert "bit errors" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.png"))
+
+
+def test_fd_plot_needs_its_common_mode(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    folder = fd_run(runs)
+    folder.rename(folder.with_name("tt_rate_5000000.0_vcm_3.0"))
+    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "fd"]) == 1
+    assert "no pattern run at vcm 2.5" in capsys.readouterr().err
 
 
 def test_unknown_plot():

@@ -8,6 +8,9 @@
 * kird_dec, extracted by Magic
 .subckt kird_dec vdda vss vref_sw vbp en en_n inp inn vhys out
 .ends
-* kird_bias
+* kird_bias, extracted by Magic
 .subckt kird_bias vdda vss vbp
+.ends
+* kird_pwr, extracted by Magic
+.subckt kird_pwr vdd vdda vss vref vref_sw vbp en en_n done
 .ends
