@@ -42,6 +42,8 @@ crossings: requirements all
 	signoff sim benches/crossings/kird_att.toml att $(CROSSINGS)
 	signoff sim benches/crossings/kird_pre.toml pre $(CROSSINGS)
 	signoff sim benches/crossings/kird_dec.toml dec $(CROSSINGS)
+	signoff sim benches/crossings/kird_bias.toml bias $(CROSSINGS)
+	signoff sim benches/crossings/kird_pwr.toml pwr $(CROSSINGS)
 
 # Datasheet plots in doc/ from their own signoff sim runs at tt (and ss_cold), about 6 minutes; outside CI
 datasheet: requirements all
@@ -58,7 +60,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # Layouts: each Magic script draws its block from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := kird_att kird_pre kird_dec
+DRAWN := kird_att kird_bias kird_pre kird_dec kird_pwr
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # PNGs of the layouts in doc/, with the Python that has the klayout module
