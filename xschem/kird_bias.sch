@@ -39,11 +39,32 @@ C {devices/lab_pin.sym} -20 40 0 0 {name=l14 lab=ng}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l15 lab=ns}
 C {devices/lab_pin.sym} 20 40 0 0 {name=l16 lab=vss}
 T {K = 8 times MN1; L = 2 keeps DIBL, and so the supply dependence, low} 40 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RS W=1 L=214 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RS1 W=1 L=34.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l17 lab=ns}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l18 lab=rs1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l19 lab=vss}
-T {length trimmed for 1 uA in each core branch at tt, so that each vbp unit carries Iu = 0.5 uA} 40 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 80 200 0 0 {name=RS2 W=1 L=34.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 80 170 0 0 {name=l64 lab=rs1}
+C {devices/lab_pin.sym} 80 230 0 0 {name=l65 lab=rs2}
+C {devices/lab_pin.sym} 60 200 0 0 {name=l66 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 160 200 0 0 {name=RS3 W=1 L=34.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 160 170 0 0 {name=l67 lab=rs2}
+C {devices/lab_pin.sym} 160 230 0 0 {name=l68 lab=rs3}
+C {devices/lab_pin.sym} 140 200 0 0 {name=l69 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 240 200 0 0 {name=RS4 W=1 L=34.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 170 0 0 {name=l70 lab=rs3}
+C {devices/lab_pin.sym} 240 230 0 0 {name=l71 lab=rs4}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 320 200 0 0 {name=RS5 W=1 L=34.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l73 lab=rs4}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l74 lab=rs5}
+C {devices/lab_pin.sym} 300 200 0 0 {name=l75 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RS6 W=1 L=34.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 170 0 0 {name=l76 lab=rs5}
+C {devices/lab_pin.sym} 400 230 0 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l78 lab=vss}
+T {Rs: six series units at the attenuator's width (w 1 um), each its own instance, as drawn} 460 180 0 0 0.2 0.2 {}
+T {l trimmed for 1 uA in each core branch at tt (Iu = 0.5 uA); the contact heads add about 300 ohm per unit} 460 200 0 0 0.2 0.2 {}
 T {Start-up} 1100 -560 0 0 0.4 0.4 {}
 T {sense is pulled up by a PMOS copy of the core current and down from vbp while the core is off.} 1100 -530 0 0 0.25 0.25 {}
 T {While sense is low, kick injects into ng.} 1100 -505 0 0 0.25 0.25 {}
