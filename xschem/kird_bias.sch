@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 -310 0 0 {name=l5 lab=vdda}
 C {devices/lab_pin.sym} -20 -280 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l7 lab=ng}
 C {devices/lab_pin.sym} 20 -280 0 0 {name=l8 lab=vdda}
-T {mirror into the NMOS diode, same units as MP1; the start-up bench reads Iu in MP2A} 40 -290 0 0 0.2 0.2 {}
+T {mirror into the NMOS diode, same units as MP1} 40 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=MP2B L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -310 0 0 {name=l20 lab=vdda}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=l21 lab=vbp}
