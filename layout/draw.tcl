@@ -44,6 +44,25 @@ proc via2 {x y} {
     square via2 $x $y 0.14 0.14
 }
 
+proc via3 {x y} {
+    square m3 $x $y 0.19 0.16
+    square m4 $x $y 0.165 0.165
+    square via3 $x $y 0.16 0.16
+}
+
+# A first-metal column from a terminal down or up to a track, with its via
+proc column {x y_from y_track} {
+    vbar m1 $x $y_from $y_track $::strip_width
+    via1 $x $y_track
+}
+
+# Third-metal riser joining second-metal tracks
+proc riser {x y1 y2} {
+    vbar m3 $x $y1 $y2 0.3
+    via2 $x $y1
+    via2 $x $y2
+}
+
 proc label_at {name layer x y} {
     box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
     label $name c $layer

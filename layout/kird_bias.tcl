@@ -43,17 +43,13 @@ proc track {y x1 x2} {
     hbar m2 $y [expr {$x1 - 0.13}] [expr {$x2 + 0.13}] $::track_width
 }
 
-# A first-metal column from a terminal to a track, with its via
-proc column {x y_from y_track} {
-    vbar m1 $x $y_from $y_track $::strip_width
-    via1 $x $y_track
-}
-
-# Third-metal riser joining second-metal tracks
-proc riser {x y1 y2} {
-    vbar m3 $x $y1 $y2 0.3
-    via2 $x $y1
-    via2 $x $y2
+# Both strips of a dummy to its rail, and its gate to them by the outer strip
+proc tie_dummy {slot left_x right_x rail_y far_y near_y gate_x gate_y} {
+    set outer_x [expr {$slot == 0 ? $left_x : $right_x}]
+    vbar m1 $left_x $rail_y $far_y $::strip_width
+    vbar m1 $right_x $rail_y $far_y $::strip_width
+    vbar m1 $outer_x $near_y $gate_y $::strip_width
+    hbar m1 $gate_y $outer_x $gate_x $::strip_width
 }
 
 # Via stack from first to third metal
@@ -170,11 +166,7 @@ for {set row 0} {$row < 3} {incr row} {
 
         if {$role eq "dummy"} {
             # Gate and both strips of a dummy go to the rail below
-            set outer_x [expr {$slot == 0 ? $left_x : $right_x}]
-            vbar m1 $left_x $rail_y($row) $strip_top $strip_width
-            vbar m1 $right_x $rail_y($row) $strip_top $strip_width
-            vbar m1 $outer_x $strip_bottom $gate_y $strip_width
-            hbar m1 $gate_y $outer_x $gate_x $strip_width
+            tie_dummy $slot $left_x $right_x $rail_y($row) $strip_top $strip_bottom $gate_x $gate_y
             incr slot
             continue
         }
@@ -217,11 +209,7 @@ foreach device $pmos_row {
     set strip_top [expr {$pmos_y + 1.0}]
     set strip_bottom [expr {$pmos_y - 1.0}]
     if {$device eq "dummy"} {
-        set outer_x [expr {$slot == 0 ? $left_x : $right_x}]
-        vbar m1 $left_x $strip_bottom $vdda_y $strip_width
-        vbar m1 $right_x $strip_bottom $vdda_y $strip_width
-        vbar m1 $outer_x $gate_y $strip_bottom $strip_width
-        hbar m1 $gate_y $outer_x $gate_x $strip_width
+        tie_dummy $slot $left_x $right_x $vdda_y $strip_bottom $strip_bottom $gate_x $gate_y
         incr slot
         continue
     }

@@ -45,18 +45,6 @@ proc logic_column {net x y_from} {
     lappend ::reach($net) $x
 }
 
-# A first-metal column from a terminal down or up to a track, with its via
-proc column {x y_from y_track} {
-    vbar m1 $x $y_from $y_track $::strip_width
-    via1 $x $y_track
-}
-
-proc riser {x y1 y2} {
-    vbar m3 $x $y1 $y2 0.3
-    via2 $x $y1
-    via2 $x $y2
-}
-
 # Finger cells from the generators
 
 finger_cells kird_dec $finger_table

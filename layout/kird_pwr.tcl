@@ -87,23 +87,26 @@ set vt_riser_x     18.3
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc via3 {x y} {
-    square m3 $x $y 0.19 0.16
-    square m4 $x $y 0.165 0.165
-    square via3 $x $y 0.16 0.16
-}
-
-proc riser {x y1 y2} {
-    vbar m3 $x $y1 $y2 0.3
-    via2 $x $y1
-    via2 $x $y2
-}
-
-# A first-metal column from a terminal to a track, with its via
-proc column {net x y_from} {
-    vbar m1 $x $y_from $::track($net) $::strip_width
-    via1 $x $::track($net)
+# A first-metal column from a terminal to a net's track
+proc net_column {net x y_from} {
+    column $x $y_from $::track($net)
     lappend ::reach($net) $x
+}
+
+# Fingers in a row, sources strapped to a rail on first metal and drains taken up on vias;
+# returns the height of the gate contacts
+proc strapped_row {device cell count x0 pitch y rail_y offsets} {
+    for {set index 0} {$index < $count} {incr index} {
+        set instance ${device}_$index
+        place $instance $cell 0 [expr {$x0 + $index * $pitch}] $y
+        lassign [terminal $instance left] x strip_y
+        vbar m1 $x $strip_y $rail_y $::strip_width
+        lassign [terminal $instance right] x strip_y
+        foreach offset $offsets {
+            via1 $x [expr {$strip_y + $offset}]
+        }
+    }
+    return [lindex [terminal $instance gate] 1]
 }
 
 # Finger cells and the capacitor from the generators
@@ -133,17 +136,8 @@ rect nwell 0.6 [expr {$header_y - 3.3}] 12.6 [expr {$vdd_rail_y + 0.75}]
 tap n 1.0 $vdd_rail_y 12.0 $vdd_rail_y
 hbar m1 $vdd_rail_y 0 12.0 1.0
 
-for {set index 0} {$index < $header_fingers} {incr index} {
-    set device MHD_$index
-    place $device header_finger 0 [expr {$header_x + $index * $header_pitch}] $header_y
-    lassign [terminal $device left] x y
-    vbar m1 $x $y $vdd_rail_y $strip_width
-    lassign [terminal $device right] x y
-    foreach offset {-1.2 0 1.2} {
-        via1 $x [expr {$y + $offset}]
-    }
-    lassign [terminal $device gate] x header_gate_y
-}
+set header_gate_y [strapped_row MHD header_finger $header_fingers $header_x $header_pitch $header_y \
+    $vdd_rail_y {-1.2 0 1.2}]
 hbar m1 $header_gate_y [expr {$header_x - 0.3}] [expr {$en_n_header_x + 0.1}] $strip_width
 vbar m1 $en_n_header_x $header_gate_y $track(en_n) $strip_width
 via1 $en_n_header_x $track(en_n)
@@ -165,17 +159,8 @@ rect nwell 0.6 [expr {$vref_rail_y - 0.5}] 7.8 [expr {$switch_y + 2.9}]
 tap n 1.0 $vref_rail_y 7.0 $vref_rail_y
 hbar m1 $vref_rail_y 0 7.0 1.0
 
-for {set index 0} {$index < $switch_fingers} {incr index} {
-    set device MSW_$index
-    place $device switch_finger 0 [expr {$switch_x + $index * $switch_pitch}] $switch_y
-    lassign [terminal $device left] x y
-    vbar m1 $x $y $vref_rail_y $strip_width
-    lassign [terminal $device right] x y
-    foreach offset {-1.0 0 1.0} {
-        via1 $x [expr {$y + $offset}]
-    }
-    lassign [terminal $device gate] x switch_gate_y
-}
+set switch_gate_y [strapped_row MSW switch_finger $switch_fingers $switch_x $switch_pitch $switch_y \
+    $vref_rail_y {-1.0 0 1.0}]
 hbar m2 $switch_y 0 [expr {$switch_x + ($switch_fingers - 1) * $switch_pitch + 0.6}] $vref_sw_strap
 
 set gate_via_x [expr {$en_n_riser_x - 0.5}]
@@ -208,7 +193,7 @@ foreach {row rail rail_y} [list $pmos_row vdda $timer_rail_y $nmos_row vss $vss_
             if {$orient == 0 && $which ne "gate"} {
                 set terminal_x [expr {$terminal_x + ($which eq "left" ? -$shift : $shift)}]
             }
-            column $net $terminal_x $terminal_y
+            net_column $net $terminal_x $terminal_y
         }
     }
 }
