@@ -437,7 +437,8 @@ def plot_fd(runs, doc):
     figures = {}
     for number, folder in enumerate(folders):
         data = read_data(folder / "pattern.txt", ["time", "v(drive)", "v(idle)", "supply"])
-        log = folder / "run.log"
+        # measure.py, the bench's post command, prints the pattern's figures
+        log = folder / "post.log"
         if figure(log, "errors") != 0:
             raise DataError(f"{log}: the pattern has bit errors")
         rate = spice_number(run_params(folder)["rate"])
@@ -459,8 +460,9 @@ def plot_fd(runs, doc):
     axes[1].set_ylabel("IDLE (V)")
     axes[1].set_xlabel("Time (ns)")
     axes[1].set_xlim(time_ns[0], time_ns[-1])
-    axes[1].legend(loc="lower right", fontsize=6.5, title="recessive run width minus its bit times",
-                   title_fontsize=6.5)
+    # the long recessive run leaves the middle of the IDLE panel clear
+    axes[1].legend(loc="center", bbox_to_anchor=(0.55, 0.5), fontsize=6.5,
+                   title="recessive run width minus its bit times", title_fontsize=6.5)
     finish(fig, doc / "datasheet_fd.png", f"IDLE over the CAN pattern at {rate / 1e6:g} Mbit/s",
            one_view(folders), "fd", f"pattern bench at {' and '.join(map(corner_of, folders))}, vcm {FD_VCM} V")
     return figures

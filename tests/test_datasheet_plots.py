@@ -269,7 +269,9 @@ def fd_run(runs, errors=0):
     folder.mkdir(parents=True)
     shutil.copy(TRIP / "cells.spice", folder / "cells.spice")
     (folder / "run.sp").write_text((TRIP / "run.sp").read_text().replace(".end\n", ".param vcm=2.5 rate=5e6\n.end\n"))
-    (folder / "run.log").write_text(f"errors = {errors}\nsymmetry_short_ns = -20.5\nsymmetry_long_ns = -11.2\n")
+    (folder / "run.log").write_text("No. of Data Rows : 4801\n")
+    (folder / "post.log").write_text(f"wrong_bits = 0\nextra_edges = {errors}\nerrors = {errors}\n"
+                                     "symmetry_short_ns = -20.5\nsymmetry_long_ns = -11.2\n")
     period = 200e-9
     bits = [1, 1] + [int(bit) for bit in "01011111000001011001"] + [1, 1]
     time = np.arange(0, len(bits) * period, 1e-9)

@@ -1,6 +1,6 @@
 # KIRD, a CAN bus idle detector for SKY130
 
-KIRD is a SKY130 hard macro that raises IDLE while a CAN bus is recessive, so that a bus-powered sensor node can harvest energy from the bus only while the bus is idle. IDLE asserts when the bus differential falls below the falling trip and releases when it rises above the rising trip. Both trips are ratios of identical res_high_po units times a 1.2 V reference, so the window needs no trim and does not move with device currents, temperature or the absolute resistor value. The macro draws about 12 uA from a 1.62 to 1.98 V supply and runs from -40 to 125 C.
+KIRD is a SKY130 hard macro that raises IDLE while a CAN bus is recessive, so that a bus-powered sensor node can harvest energy from the bus only while the bus is idle. IDLE asserts when the bus differential falls below the falling trip and releases when it rises above the rising trip. Both trips are ratios of identical res_high_po units times a 1.2 V reference, so the window needs no trim and does not move with device currents, temperature or the absolute resistor value. The macro draws about 12 uA from a 1.62 to 1.98 V supply, runs from -40 to 125 C, and follows classical CAN from 83.33 kbit/s to 1 Mbit/s and the CAN FD data phase at 2 and 5 Mbit/s.
 
 ```
              Rt      taph
@@ -21,55 +21,60 @@ The attenuator brings both lines down by 0.178 and adds the trip offset as a cur
 
 ## Layout
 
-The attenuator, the preamplifier and the decision stage are drawn by Magic Tcl scripts in layout/, which place the PDK's generated devices and draw every wire themselves. `make layout` writes their GDS to build/layout. Each block has its own sign-off configuration (signoff/kird_att.toml, kird_pre.toml, kird_dec.toml) with DRC, LVS and one row of its own on the extracted netlist, and the macro's configuration simulates the same extracted netlists.
+All five analog blocks are drawn by Magic Tcl scripts in layout/, which place the PDK's generated devices and draw every wire themselves, with the shared drawing procedures in layout/draw.tcl. `make layout` writes their GDS to build/layout. Each block has its own sign-off configuration (signoff/kird_att.toml, kird_bias.toml, kird_pre.toml, kird_dec.toml, kird_pwr.toml) with DRC, LVS and one row of its own on the extracted netlist, and the macro's configuration simulates the same extracted netlists. The blocks are not yet placed together as one macro layout.
 
-| Block | Size | Matching | Own row | Worst (extracted) |
+| Block | Size | Matching and placement | Own row | Worst (extracted) |
 |---|---|---|---|---|
 | kird_att | 287 x 89 um | 190 units and two dummies in one row of one orientation. The CANH and CANL units of each group alternate and every group is mirrored about the centre. The tap tracks run between vss shields, clear of the other side's moving nets. | falling trip of the attenuator alone, 0.635 to 0.675 V, mean ± 3σ of 30 samples | 0.6398 V (ss_cold, Vcm 3.0 V) |
+| kird_bias | 43 x 41 um | MN1 and MN2 (2 and 16 two-finger units) in three rows of six with end dummies, MN1 in the middle of the middle row, so both share one centroid; the mirror row ABBA with dummies; Rs as six series units of 1 um width; the start-up devices in rows of their own | unit current, 0.25 to 0.9 uA, mean ± 3σ of 30 samples | 0.290 uA (ss_cold) and 0.809 uA (ff_hot) |
 | kird_pre | 121 x 22 um | input pair as ABBA ABBA fingers with end dummies, tail units in two rows on either side, load strings interleaved with end dummies | differential gain at least 5 | 5.58 (ff_hot) |
 | kird_dec | 34 x 19 um | input pair ABBA with end dummies; diode, cross-coupled and output loads common-centroid in two mirrored rows | hysteresis at its input, 1 to 6 mV | 1.39 mV (ff_hot) |
+| kird_pwr | 36 x 30 um | header in its own vdd well at the vdd and vdda edge with a 4 um vdda strap, the VREF switch in its own vref well below it, the timer's MIM capacitor with no device under it | done after PD release, 1500 to 3600 ns at both supply ends | 1521 ns (ff_hot, 1.62 V) and 3546 ns (ss_cold, 1.98 V) |
 
-The block rows come from `signoff run signoff/kird_BLOCK.toml`, which passes for all three. Pictures of the layouts are in doc/ (kird_att_layout.png, kird_pre_layout.png, kird_dec_layout.png), written by scripts/layout_png.py through `make layout-pictures`.
+The block rows come from `signoff run signoff/kird_BLOCK.toml`, which passes for all five. Pictures of the layouts are in doc/ (kird_att_layout.png and so on), written by scripts/layout_png.py through `make layout-pictures`.
 
 ## Results
 
-The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md), which ended SIGNOFF PASS. kird_att, kird_pre and kird_dec are simulated on their extracted netlists (Magic, capacitance only), and kird_bias, kird_pwr and the routed kit cells of kird_ctrl on their schematics, so the column View reads "extracted core". signoff labels these rows "on the schematic" because two blocks stay schematic, as the specification allows. Each row is judged at tt, ss_cold (ss, res high, 1.62 V, -40 C) and ff_hot (ff, res low, 1.98 V, 125 C) unless it names fewer corners, and the trip rows over 30 fixed-seed mismatch samples at both ends of the common-mode range. The noise rows take the bus-referred noise of the whole chain up to the decision stage's latch (benches/noise.spice). doc/datasheet.md gives the same figures as min, typical and max, with the plots.
+The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md), which ended SIGNOFF PASS. All five analog blocks are simulated on their extracted netlists (Magic, capacitance only), the routed kird_ctrl on its write_cdl netlist with the kit cells' transistors, and the nets between the blocks carry estimated wire loads (spice/kird_wire_loads.spice), because the macro is not drawn as a whole yet. The column View reads "extracted blocks" for that reason, and signoff labels these rows "on the schematic". Each row is judged at tt, ss_cold (ss, res high, 1.62 V, -40 C) and ff_hot (ff, res low, 1.98 V, 125 C) unless it names fewer corners, and the trip rows over 30 fixed-seed mismatch samples at both ends of the common-mode range. The noise rows take the bus-referred noise of the whole chain up to the decision stage's latch (benches/noise.spice). doc/datasheet.md gives the same figures as min, typical and max, with the plots.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| Rising trip (IDLE releases), mean ± 3σ of 30 samples | ≥ 0.6 and ≤ 0.9 V | 0.7896 V | ss_cold vcm=3.0 | extracted core | met |
-| Falling trip (IDLE asserts), mean ± 3σ of 30 samples | ≥ 0.5 and ≤ 0.8 V | 0.6851 V | ss_cold vcm=3.0 | extracted core | met |
-| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 98.14 mV | ff_hot vcm=2.0 | extracted core | met |
-| Bus-referred noise, 10 Hz to 1 MHz | ≤ 500 uV | 287.2 uV | ss_cold temp=125 | extracted core | met |
-| Bus-referred noise (stretch) | ≤ 300 uV | 287.2 uV | ss_cold temp=125 | extracted core | met, stretch |
-| Delay, 0 to 2 V step to IDLE release | ≤ 150 ns | 66.0 ns | ss_cold vcm=3.0 | extracted core | met |
-| Delay, 2 to 0 V step to IDLE assertion | ≤ 150 ns | 86.1 ns | ss_cold vcm=3.0 | extracted core | met |
-| Active supply current | ≤ 40 uA | 12.0 uA | tt | extracted core | met |
-| Power-down supply current | ≤ 1000 nA | 21.5 nA | ff_hot | extracted core | met |
-| Power-down supply current (stretch) | ≤ 200 nA | 21.5 nA | ff_hot | extracted core | met, stretch |
-| Wake-up to a valid IDLE | ≤ 5000 ns | 3545 ns | ss_cold vdd=1.98 | extracted core | met |
-| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0099 % | ff_hot vdd=1.62 | extracted core | met |
-| Reference start-up from PD release | ≤ 2000 ns | 854 ns | ss_cold | extracted core | met |
-| Input resistance of each line | ≥ 100 kOhm | 153.2 kOhm | ff_hot temp=-40 | extracted core | met |
-| Tap voltage with both lines at 5 V | ≤ 1.62 V | 1.022 V | ss_cold | extracted core | met |
-| CAN pattern errors, typical corner | ≤ 0 | 0 | tt, both rates, every common mode | extracted core | met |
-| CAN pattern errors, every corner | ≤ 0 | 0 | every corner, rate and common mode | extracted core | met |
-| Model against transistors, rising trip | ≤ 20 mV | 0.0005 mV | ff_hot | model | met |
+| Rising trip (IDLE releases), mean ± 3σ of 30 samples | ≥ 0.6 and ≤ 0.9 V | 0.7895 V | ss_cold vcm=3.0 | extracted blocks | met |
+| Falling trip (IDLE asserts), mean ± 3σ of 30 samples | ≥ 0.5 and ≤ 0.8 V | 0.6849 V | ss_cold vcm=3.0 | extracted blocks | met |
+| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 98.30 mV | ff_hot vcm=2.0 | extracted blocks | met |
+| Bus-referred noise, 10 Hz to 1 MHz | ≤ 500 uV | 287.2 uV | ss_cold temp=125 | extracted blocks | met |
+| Bus-referred noise (stretch) | ≤ 300 uV | 287.2 uV | ss_cold temp=125 | extracted blocks | met, stretch |
+| Delay, 0 to 2 V step to IDLE release | ≤ 150 ns | 66.0 ns | ss_cold vcm=3.0 | extracted blocks | met |
+| Delay, 2 to 0 V step to IDLE assertion | ≤ 150 ns | 86.1 ns | ss_cold vcm=3.0 | extracted blocks | met |
+| Active supply current | ≤ 40 uA | 11.95 uA | tt | extracted blocks | met |
+| Power-down supply current | ≤ 1000 nA | 22.1 nA | ff_hot | extracted blocks | met |
+| Power-down supply current (stretch) | ≤ 200 nA | 22.1 nA | ff_hot | extracted blocks | met, stretch |
+| Wake-up to a valid IDLE | ≤ 5000 ns | 3568 ns | ss_cold vdd=1.62 | extracted blocks | met |
+| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0069 % | tt vdd=1.98 | extracted blocks | met |
+| Reference start-up from PD release | ≤ 2000 ns | 1864 ns | ss_cold | extracted blocks | met |
+| Input resistance of each line | ≥ 100 kOhm | 153.2 kOhm | ff_hot temp=-40 | extracted blocks | met |
+| Tap voltage with both lines at 5 V | ≤ 1.62 V | 1.022 V | ss_cold | extracted blocks | met |
+| CAN pattern errors, typical corner | ≤ 0 | 0 | tt, both rates, every common mode | extracted blocks | met |
+| CAN pattern errors, every corner | ≤ 0 | 0 | every corner, rate and common mode | extracted blocks | met |
+| CAN FD pattern errors, 2 and 5 Mbit/s (project row) | ≤ 0 | 0 | every corner, rate and common mode | extracted blocks | met |
+| Recessive width less its bit times, 2 Mbit/s, shortest and longest run (project rows) | ≥ -65 and ≤ 40 ns | -20.09 and -12.72 ns | ss_cold and ff_hot | extracted blocks | met |
+| The same, 5 Mbit/s (project rows) | ≥ -45 and ≤ 15 ns | -20.87 and -11.45 ns | ss_cold and ff_hot | extracted blocks | met |
+| Model against transistors, rising trip | ≤ 20 mV | 0.0004 mV | tt | model | met |
 | False-toggle rate (stretch) | printed only | 1.2e-44 per s | ff_hot | model | printed |
-| Model's falling trip at Vcm 3.0 V (project row) | ≥ 0.5 and ≤ 0.8 V | 0.6508 to 0.6514 V | every corner | model | met |
+| Model's falling trip at Vcm 3.0 V (project row) | ≥ 0.5 and ≤ 0.8 V | 0.6508 to 0.6515 V | every corner | model | met |
 | Logic bench failures | ≤ 0 | 0 | RTL and routed netlist | Icarus | met |
 | Unknown outputs after reset | ≤ 0 | 0 | RTL and routed netlist | Icarus | met |
 | Flow setup slack | ≥ 0 ns | 3.849 ns | slow corner, 5% derate | routed layout | met |
 | Flow hold slack | ≥ 0 ns | 5.115 ns | fast corner, 5% derate | routed layout | met |
 | Flow violations | ≤ 0 | 0 | routing DRC and antennas | routed layout | met |
 
-The supply and power-down rows are judged at one corner each, as the specification states them. Both benches were also run at all three corners with `signoff sim signoff/kird.toml supply powerdown --corner tt,ss_cold,ff_hot` (extracted core):
+The supply and power-down rows are judged at one corner each, as the specification states them. Both benches were also run at all three corners with `signoff sim signoff/kird.toml supply powerdown --corner tt,ss_cold,ff_hot` (extracted blocks):
 
 | Corner | Active supply current, recessive / dominant / 1 Mbit/s pattern | Power-down supply current |
 |---|---|---|
-| tt | 12.00 / 10.00 / 11.13 uA | 0.12 nA |
-| ss_cold | 8.29 / 6.94 / 7.71 uA | 0.08 nA |
-| ff_hot | 18.57 / 15.34 / 17.22 uA | 21.5 nA |
+| tt | 11.95 / 9.96 / 11.09 uA | 0.14 nA |
+| ss_cold | 8.25 / 6.91 / 7.68 uA | 0.09 nA |
+| ff_hot | 18.54 / 15.31 / 17.19 uA | 22.1 nA |
 
 The benches at the crossings of the corners (slow transistors with low resistors, fast transistors with high resistors), with the trips over mismatch, are in doc/crossings.md.
 
@@ -91,7 +96,7 @@ kird_ctrl (rtl/kird_ctrl.sv) goes through the kit's stock OpenROAD flow (flow/co
 
 ## Getting started
 
-Two commands set up a fresh machine. The first builds the leaf netlists, the control logic through the OpenROAD flow and the layouts, and runs the 20-bit CAN pattern at the typical corner at both data rates and every common mode, printing its bit errors:
+Two commands set up a fresh machine. The first builds the leaf netlists, the control logic through the OpenROAD flow and the layouts, and runs the 20-bit CAN pattern at the typical corner at every data rate (83.33 kbit/s to 5 Mbit/s) and common mode, printing its bit errors and recessive widths:
 
     make demo
 
@@ -99,24 +104,26 @@ The second runs the unit tests and then the whole sign-off on every configuratio
 
     make test
 
-CI runs `.ci/run`, which installs what the project uses and then runs `make test`. Two longer jobs stay outside CI: `make crossings` runs the benches at the crossings of the corners (doc/crossings.md), and `make datasheet` redraws the datasheet's plots from their own `signoff sim` runs in about 7 minutes.
+Both make a Python virtual environment in build/venv and install requirements.txt into it, so any python3 from 3.11 on with its venv module will do, a distribution's own included, and nothing is installed into it. Every Python step of the build, the tests and signoff's scripts runs from build/venv/bin, which the Makefile puts first on PATH.
+
+CI runs `.ci/run`, which installs what the project uses (python3-venv too, where venv or ensurepip is missing), runs `make test` and prints signoff/pending and its own time. Two longer jobs stay outside CI: `make crossings` runs the benches at the crossings of the corners (doc/crossings.md), and `make datasheet` redraws the datasheet's plots from their own `signoff sim` runs in about 7 minutes.
 
 ## Tools
 
-The project needs ngspice, xschem, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and the SKY130 PDK under PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the machine. The layout pictures need a Python with the klayout module (PYTHON_EXE). `signoff run signoff/kird.toml` builds nothing itself: it runs the project's benches at the typical, slow-cold and fast-hot corners, with a fixed-seed mismatch run for the trip rows, and holds each figure to the specification's limits in signoff/kird.limits.toml. For a drawn block (signoff/kird_att.toml, kird_pre.toml, kird_dec.toml) it also runs DRC and LVS and extracts the netlist that the benches simulate. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints.
+The project needs ngspice, xschem, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and the SKY130 PDK under PDK_ROOT, Python 3.11 or later with its venv module (the Makefile installs requirements.txt into build/venv), and `signoff`, the sign-off command installed on the machine. The layout pictures need a Python with the klayout module (PYTHON_EXE). `signoff run signoff/kird.toml` builds nothing itself: it runs the project's benches at the typical, slow-cold and fast-hot corners, with a fixed-seed mismatch run for the trip rows, and holds each figure to the specification's limits in signoff/kird.limits.toml. For a drawn block (signoff/kird_att.toml, kird_bias.toml, kird_pre.toml, kird_dec.toml, kird_pwr.toml) it also runs DRC and LVS and extracts the netlist that the benches simulate. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: kird_att, kird_bias, kird_pre, kird_dec, kird_pwr |
-| layout/ | Magic scripts that draw kird_att, kird_pre and kird_dec |
-| spice/kird.spice | top level, with estimated wire loads on the nets between blocks, except those that run only between drawn blocks |
+| layout/ | Magic scripts that draw the five analog blocks, and draw.tcl, the drawing procedures that they share |
+| spice/ | kird.spice, the top level; kird_wire_loads.spice, the estimated wire loads of the nets between blocks, which benches/rig.spice instantiates beside kird until the macro is drawn |
 | rtl/ | kird_ctrl, the power-down gating, in SystemVerilog |
 | flow/ | kird_ctrl's configuration and constraints for the stock OpenROAD flow |
 | model/ | the Python model and its characterisation command |
 | scripts/ | the routed netlist as SPICE, the flow's timing check, the logic bench, the datasheet plots and the layout pictures |
-| benches/ | ngspice testbenches, benches/measure.py for the pattern and start-up figures, and benches/crossings/ for `make crossings` |
+| benches/ | ngspice testbenches, benches/measure.py for the pattern's bit errors and recessive widths and the start-up figure, and benches/crossings/ for `make crossings` |
 | signoff/ | sign-off configurations of the macro and of each drawn block, the locked limits and the list of open items |
 | doc/ | datasheet with its plots, design review table, design notes, runs at the crossings and the layout pictures |
 | tests/ | known-answer tests of the benches' measurements on a stand-in macro, of the model, of the flow's figures and of the plot readers; tests/ctrl_tb.sv, the logic's testbench; tests/faults/ holds the planted faults |

@@ -43,3 +43,19 @@ At 3σ both trips stay more than 110 mV inside their limits, and the hysteresis 
 | dec (kird_dec alone) | hyst_mv | 3.68 mV | 1.02 mV | 1 to 6 mV |
 
 Nothing failed at the crossings, so no block was changed for them and no row was added. Two figures sit close to their bars at ff_reshigh. The noise reads 294 uV at 125 C against the stretch row's 300 uV, at high resistors and high temperature, where the attenuator's thermal noise is highest. The decision stage's own hysteresis falls to 1.02 mV against the block row's 1 mV. It comes from a cross-coupled pair only 5% wider than the diode loads, and it is lowest with fast transistors at 125 C. The macro's 100 mV of hysteresis is the resistor ratio's and does not depend on it. The lowest input resistance, 150 kOhm, sits at low resistors and -40 C, as the architecture expects.
+
+## The drawn reference and power blocks, and the CAN FD rates
+
+Once kird_bias and kird_pwr were drawn, their own benches and the macro's start-up, wake and pattern benches ran once more at both crossings, with all five blocks on their extracted netlists (`signoff sim benches/crossings/kird_bias.toml bias`, `benches/crossings/kird_pwr.toml pwr` and `benches/crossings/kird.toml startup wake pattern`, each with `--corner ss_reslow,ff_reshigh`). The bias bench ran over its row's 30 samples, and the others without mismatch.
+
+| Bench | Figure | ss_reslow | ff_reshigh | Limit |
+|---|---|---|---|---|
+| bias (kird_bias alone, over mismatch) | iu_ua, mean ± 3σ | 0.419 to 0.562 uA | 0.479 to 0.592 uA | 0.25 to 0.9 uA |
+| pwr (kird_pwr alone), 1.62 / 1.98 V | done_ns | 2294 / 2276 ns | 2327 / 2470 ns | 1500 to 3600 ns |
+| startup | start_ns | 276 ns | 559 ns | 2000 ns |
+| wake, 1.62 / 1.98 V | wake_ns | 2403 / 2314 ns | 2334 / 2495 ns | 5000 ns |
+| pattern, 83.33 kbit/s to 5 Mbit/s, every common mode | errors | 0 | 0 | 0 |
+| pattern, 2 Mbit/s | recessive widths less bit times | -13.4 to -12.1 ns | -21.6 to -17.8 ns | -65 to 40 ns |
+| pattern, 5 Mbit/s | recessive widths less bit times | -14.2 to -10.7 ns | -22.7 to -15.6 ns | -45 to 15 ns |
+
+Nothing failed here either. The timer's delay varies less at the crossings than at the sign-off corners, because there the resistor corner and the temperature move its charging current, which follows UT/R, in opposite directions. The start-up is slowest at ss_cold (1864 ns, a sign-off corner), not at a crossing.

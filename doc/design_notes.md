@@ -61,7 +61,7 @@ kird_ctrl went through the kit's stock OpenROAD flow, and its routed netlist is 
 
 ## Start-up fault: the hot corner starts by itself
 
-With the start-up device's gate tied to vss (the planted fault startup_tied_off), the whole macro still started its reference on the slow supply ramp at ff and 125 C, where junction leakage into the loop is large enough to lift it out of the zero state. At tt and at ss, -40 C the reference stayed dead and bias_start printed no figure, so the fault is caught there (run `signoff run signoff/kird.toml`, check faults). The self-start at the hot corner does no harm to the design, but it means the start-up circuit is only exercised at the cooler corners.
+With the start-up device's gate tied off (the planted fault startup_tied_off, first to vss and now to its own source), the whole macro still started its reference on the slow supply ramp at ff and 125 C, where junction leakage into the loop is large enough to lift it out of the zero state. At tt and at ss, -40 C the reference stayed dead and bias_start printed no figure, so the fault is caught there (run `signoff run signoff/kird.toml`, check faults). The self-start at the hot corner does no harm to the design, but it means the start-up circuit is only exercised at the cooler corners.
 
 ## Noise bench: the decision stage was left out
 
@@ -98,3 +98,47 @@ At ss, -40 C and 1.62 V the detector's delay rose from 46 and 60 ns (schematic) 
 The model's first preamplifier characterisation was a .dc sweep, which took 42 s at one corner because nearly every point needed gmin stepping, and its decision-stage decks built on the whole macro took 72 s. The preamplifier's offset and gain now come from a slow transient ramp up and down, with the offset taken as the mean of the two crossings. The preamplifier and decision decks are biased by an island of the real kird_bias and kird_pwr, with the routed kird_ctrl giving the enables. The whole model bench then takes about 55 s a corner on one thread.
 
 ngspice keeps the per-device noise contributions only when .noise has pts_per_summary = 1, and names them with both '.' and '_' separators. The model groups them by block under both forms, and the grouped sum must equal the total output noise.
+
+## CI time: the trip and pattern benches
+
+A clean clone took 26 minutes in CI, and the trip and pattern runs held most of it. Both benches now spend their time only where a figure is read. The times below come from the run folders of one `signoff sim` of the old and the new decks side by side on 8 cores, at tt, ss_cold and ff_hot without mismatch (run.log's time less run.sp's).
+
+| Bench, one run | Before | After | Figures |
+|---|---|---|---|
+| trip | 8.5 to 10.2 s | 4.1 to 6.0 s | rising and falling trips within 0.4 mV of the old bench |
+| pattern, 83.33 kbit/s | 80 to 85 s | 5.0 to 7.8 s | no bit error in either |
+| pattern, 1 Mbit/s | 7.4 to 8.8 s | 4.7 to 6.4 s | no bit error in either |
+
+The trip bench ramped from 0.4 to 1.0 V and back at 2 mV/us. It now moves at that rate only across the windows that the rows judge, from 20 mV short of each window's near end (0.58 to 0.9 V up, 0.82 to 0.5 V down), and at 20 mV/us elsewhere, which halves the simulated time. A faster ramp was tried first and dropped. At 4 mV/us the rising trip read 1.0 mV higher and the falling trip 1.2 mV lower than at 2 mV/us, so the lag at 2 mV/us is itself about 1 mV and cannot grow. The 200 ns step bound stays, because a 400 ns bound put the readings on a 0.8 mV grid and a 1 us bound on a 2 mV grid.
+
+The pattern bench bounded its step at 10 ns for the whole run, which at 83.33 kbit/s meant 29,000 steps over 288 us of mostly flat bus. Its bound is now a twentieth of a bit. The drive's corners are breakpoints, so ngspice still cuts the step at every 20 ns edge. The first width measurements showed that IDLE's edges were placed only to within about a step, for example -30.1 to -9.2 ns at ss_cold and 2 Mbit/s with the 10 ns bound against -20.2 to -17.6 ns with a 0.5 ns step. With trtol = 1 the widths came within 0.4 ns of the 0.5 ns runs at a tenth of their time, so the bench sets it.
+
+In the sign-off run after these changes (`signoff run signoff/kird.toml`, 8 cores) the 180 trip runs took 5.9 s each on average and the 36 pattern runs 5.5 s. The other benches did not change: delay 9.3 s, noise 23.2 s, wake 13.5 s, start-up 16.0 s, supply 12.6 s, bus 1.9 s and power-down 2.1 s a run.
+
+## Start-up bench: an extracted block has no device names
+
+The start-up bench read the unit current in MP2A inside kird_bias. Once kird_bias is simulated from its extraction its devices are renumbered, so the bench now reads a bias unit of its own on vbp. The drain current of that unit rang from step to step by 40% under the trapezoidal rule, because it carries the charge of its junctions, so the bench reads its channel current instead. On the schematic of kird_bias the figure went from 306, 854 and 118 ns to 356, 926 and 139 ns at tt, ss_cold and ff_hot. The unit hangs on vbp as one more mirror, and vbp settles a little after the loop's own current.
+
+## Bias layout: wiring slows the start-up
+
+With kird_bias extracted, bias_start rose from 926 to 1864 ns at ss_cold and from 356 to 670 ns at tt (`signoff run signoff/kird.toml`), against a limit of 2000 ns. The run's own deck without the block's wiring capacitance gave 824 ns. Taking out single couplings showed that no one of them dominates: the 22 fF from ng to vbp (gate to drain of the MN2 units) alone gave 1467 ns, the couplings of sense and kick to each other and to vbp 1575 ns, and those of ns 1751 ns. The row holds at every corner and at the crossings (276 and 559 ns), and the wake-up row, which includes the start-up, stays at 3568 ns against 5000 ns, so the layout was kept. A later layout could split the ng and vbp tracks of the NMOS rows and move the kick and sense tracks apart.
+
+## Bias: Rs as series units
+
+Rs was one res_high_po of 214 um. It is now six units of w 1 um in series, drawn as six devices. Each unit's contact heads add about 300 Ohm, so the units are 34.8 um long (208.8 um in all) for the same 0.500 uA at tt.
+
+## Bias layout: local interconnect and metal notches
+
+The vss rails first started at the centre of the tap spine that joins them, which left 0.125 x 0.08 um notches in local interconnect (li.1 and li.3 in both decks). They now start at the spine's outer edge. Two joins of 0.23 um between neighbouring strips carried a via, whose 0.26 um metal 1 pad left 10 nm gaps to the strips (met1.2). Those joins are now 0.4 um wide.
+
+## Power layout: the timer on the extracted block
+
+The extracted kird_pwr ran about 6% slower than its schematic, and done came at 3726 ns at ss_cold and 1.98 V against the plan's 3.6 us. Magic extracts about 33 fF from vt to vss beside the MIM device itself, where the metal 4 of the top plate lies over the bottom plate. The capacitor went from 17.7 to 17.2 um square in the schematic and the script alike. The extracted block then gives 1521 to 3546 ns over the corners at both supply ends (`signoff run signoff/kird_pwr.toml`), and the schematic 1439 to 3355 ns, below the plan's 1.5 us at ff_hot and 1.62 V. Every run of the macro now simulates the extracted block. If the extra 33 fF is an artefact of the extraction, the timer is about 5% faster than these figures.
+
+## Power layout: the capacitor's top-plate contact and an L = 1 gate pad
+
+vt first came down on metal 3 to a via 0.54 um from the MIM's bottom plate, which breaks capm.2b_a (KLayout) and capm.11 (Magic): other metal 3 must keep 1.2 um from the bottom plate. vt now lands on metal 4 from 1.45 um above the plate. The gate contact pad of the L = 1 fingers is about 0.96 um wide and came within 0.05 um of a metal 1 column dropped straight from a strip, so those strips step 0.2 um outward on their way to the channel.
+
+## Power bench: vbp carries the macro's mirrors
+
+The first timer bench biased kird_pwr from a kird_bias with a resistor load on vdda, and done came about 190 ns earlier than in the whole macro at ff_hot. In the macro vbp also carries the gates of the 16 tail units of kird_pre and kird_dec, which slow its settling after release. The bench now hangs those 16 units on vbp, with their 8 uA to ground, and a resistor takes the other 2 uA of the macro's load, so the block's done delay stays within about 10 ns of the macro's.
