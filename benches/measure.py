@@ -58,6 +58,15 @@ def crossings(time, signal, level):
 # 0 is dominant. Single bits of both levels and runs of five, the longest that bit stuffing allows
 CAN_PATTERN = "01011111000001011001"
 
+def drive_threshold(drive, rate, bits):
+    """Mid level of the pattern's drive, after checking the rate, the bits and that the drive moves."""
+    if rate <= 0 or not bits or set(bits) - {"0", "1"}:
+        raise MeasureError("the rate must be positive and the pattern a string of 0 and 1")
+    if drive.max() - drive.min() < 0.5:
+        raise MeasureError("the drive never changes level, so there is no pattern")
+    return (drive.max() + drive.min()) / 2
+
+
 def pattern_errors(time, drive, idle, supply, rate, bits):
     """(wrong bits, extra IDLE edges). bits is the pattern as a string, 0 dominant and 1 recessive.
 
@@ -65,13 +74,9 @@ def pattern_errors(time, drive, idle, supply, rate, bits):
     drive marks the start of bit 0. Each bit is sampled at 75% of its length, where CAN samples, and
     every crossing of half the supply by IDLE counts as an edge.
     """
-    if rate <= 0 or not bits or set(bits) - {"0", "1"}:
-        raise MeasureError("the rate must be positive and the pattern a string of 0 and 1")
+    threshold = drive_threshold(drive, rate, bits)
     pattern = np.array([bit == "1" for bit in bits])
     period = 1.0 / rate
-    threshold = (drive.max() + drive.min()) / 2
-    if drive.max() - drive.min() < 0.5:
-        raise MeasureError("the drive never changes level, so there is no pattern")
     edges = crossings(time, drive, threshold)
     start = edges[0][0]
     samples = start + (np.arange(len(pattern)) + 0.75) * period
@@ -98,12 +103,8 @@ def recessive_widths(time, drive, idle, supply, rate, bits):
     inside the run and fall once between its end and the next run; anything else is an error,
     because the width would then be undefined.
     """
-    if rate <= 0 or not bits or set(bits) - {"0", "1"}:
-        raise MeasureError("the rate must be positive and the pattern a string of 0 and 1")
+    threshold = drive_threshold(drive, rate, bits)
     period = 1.0 / rate
-    if drive.max() - drive.min() < 0.5:
-        raise MeasureError("the drive never changes level, so there is no pattern")
-    threshold = (drive.max() + drive.min()) / 2
     drive_edges = crossings(time, drive, threshold)
     idle_edges = crossings(time, idle - supply / 2, 0.0)
     expected = [len(run) for run in bits.strip("1").split("0") if run]

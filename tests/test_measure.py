@@ -162,6 +162,15 @@ def test_symmetry_other_pattern_fails():
         measure.recessive_widths(*fd_waveforms(5e6, 86e-9, [66e-9] * 4), rate=5e6, bits="1" + measure.CAN_PATTERN[1:])
 
 
+def test_symmetry_bad_rate_bits_or_flat_drive_fail():
+    time, drive, idle, supply = fd_waveforms(5e6, 86e-9, [66e-9] * 4)
+    for rate, bits in ((0, measure.CAN_PATTERN), (5e6, "01x1"), (5e6, "")):
+        with pytest.raises(measure.MeasureError, match="rate must be positive"):
+            measure.recessive_widths(time, drive, idle, supply, rate, bits)
+    with pytest.raises(measure.MeasureError, match="never changes level"):
+        measure.recessive_widths(time, 0 * drive, idle, supply, 5e6, measure.CAN_PATTERN)
+
+
 def test_symmetry_cli_prints_shortest_and_longest(tmp_path, capsys):
     time, drive, idle, supply = fd_waveforms(5e6, 80e-9, [60e-9, 95e-9, 70e-9, 80e-9])
     data = write(tmp_path / "pattern.txt", {"time": time, "v(drive)": drive, "v(idle)": idle, "v(supply)": supply})
