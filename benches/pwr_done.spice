@@ -20,28 +20,14 @@ xctrl done en en_n idle idle_raw pd 0 vdd kird_ctrl
 xpwr vdd vdda 0 vref vref_sw vbp en en_n done kird_pwr
 
 * Loads: Ri1 of the attenuator (11 units of 76 um) from vref_sw to a tap at 0.5 V, and the
-* rest of the macro on vdda. The tail units of the preamplifier (12) and the decision stage (4)
-* hang on vbp, and their gates set how fast vbp settles after release; they draw their 8 uA
-* to ground here. A resistor takes the other 2 uA, to make about 10 uA at tt.
+* rest of the macro on vdda. The tail units of kird_pre and kird_dec hang on vbp, and their
+* gates set how fast vbp settles after release; they draw their 8 uA to ground. A resistor
+* takes the other 2 uA, to make about 10 uA at tt.
 vtap tap 0 0.5
 xri1 vref_sw tap 0 sky130_fd_pr__res_high_po w=1 l=836
 xload vdda 0 0 sky130_fd_pr__res_high_po w=1 l=2770
-xtail0 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail1 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail2 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail3 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail4 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail5 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail6 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail7 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail8 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail9 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail10 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail11 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail12 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail13 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail14 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail15 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.include vbp_mirrors.spice
+xmirrors vdda vbp vbp_mirrors
 
 .control
 save v(pd) v(done) v(vdd)
