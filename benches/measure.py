@@ -129,11 +129,14 @@ def recessive_widths(time, drive, idle, supply, rate, bits):
 # reference start-up
 
 def settling(time, current, enable, supply, typical, band=0.05, tail=500e-9):
-    """Time from the last release of power-down to the current staying within band of its final value.
+    """Time from each release of power-down to the current staying within band of its final value.
 
-    Returns None when the figure must not be given: the current was not at its final value before
-    power-down was asserted (the supply ramp alone did not start it), or the final current is below
-    half its typical value. enable is the PD pin, high in power-down.
+    Returns ([(pulse, delay), ...], "") with the length of each PD pulse and the settling after it,
+    or (None, why) when no figure must be given: the current was not at its final value before
+    power-down was first asserted (the supply ramp alone did not start it), the final current is
+    below half its typical value, or a release had not settled for tail before the next assertion.
+    The final value is the mean over the last tail of the run. enable is the PD pin, high in
+    power-down.
     """
     final_window = time >= time[-1] - tail
     final = float(np.mean(current[final_window]))
@@ -141,29 +144,47 @@ def settling(time, current, enable, supply, typical, band=0.05, tail=500e-9):
     rises = [t for t, sense in pd_edges if sense > 0]
     falls = [t for t, sense in pd_edges if sense < 0]
     if not rises or not falls or falls[-1] < rises[0]:
-        raise MeasureError("PD must be asserted once after the supply ramp and then released")
-    asserted, release = rises[0], falls[-1]
+        raise MeasureError("PD must be asserted after the supply ramp and then released")
+    releases = [t for t in falls if t > rises[0]]
     if final < 0.5 * typical:
         return None, f"final current {final:.4g} A is below half the typical {typical:.4g} A"
-    before = (time >= asserted - tail) & (time < asserted)
+    before = (time >= rises[0] - tail) & (time < rises[0])
     if not np.any(before):
         raise MeasureError("no samples before PD was asserted")
     ramp_value = float(np.mean(current[before]))
     if abs(ramp_value - final) > band * final:
         return None, f"the supply ramp left the reference at {ramp_value:.4g} A against {final:.4g} A"
-    after = time >= release
+
+    # A release's window ends where PD starts to rise again, since the current collapses before
+    # PD reaches half the supply.
+    starts = [t for t, sense in crossings(time, enable - 0.1 * supply, 0.0) if sense > 0]
     outside = np.abs(current - final) > band * final
-    if not np.any(~after) or not outside[~after][-1]:
-        raise MeasureError("the reference was not off before power-down release, so the bench did not power it down")
-    index = int(np.nonzero(outside)[0][-1])
-    last = time[index]
-    if index + 1 < len(time):
-        # interpolate the crossing of the band edge between the last outside sample and the next
-        side = final * (1 + band * np.sign(current[index] - final))
-        t0, t1, v0, v1 = time[index], time[index + 1], current[index], current[index + 1]
-        if v1 != v0:
-            last = t0 + (side - v0) * (t1 - t0) / (v1 - v0)
-    return max(0.0, last - release), ""
+    results = []
+    for release in releases:
+        asserted = max(t for t in rises if t < release)
+        later = [t for t in starts if t > release]
+        end = later[0] if later else time[-1]
+        held = (time >= asserted) & (time < release)
+        if not np.any(held) or not outside[held][-1]:
+            raise MeasureError(f"the reference was not off before the release at {release * 1e6:.3f} us, "
+                               "so the bench did not power it down")
+        window = np.nonzero((time >= release) & (time < end))[0]
+        if len(window) < 2:
+            raise MeasureError(f"no samples after the release at {release * 1e6:.3f} us")
+        moving = window[outside[window]]
+        index = int(moving[-1]) if len(moving) else int(window[0])
+        last = time[index]
+        if len(moving) and index + 1 <= window[-1]:
+            # interpolate the crossing of the band edge between the last outside sample and the next
+            side = final * (1 + band * np.sign(current[index] - final))
+            t0, t1, v0, v1 = time[index], time[index + 1], current[index], current[index + 1]
+            if v1 != v0:
+                last = t0 + (side - v0) * (t1 - t0) / (v1 - v0)
+        if end - last < tail:
+            return None, (f"the release at {release * 1e6:.3f} us had not settled for {tail * 1e9:.0f} ns "
+                          f"by {end * 1e6:.3f} us")
+        results.append((release - asserted, max(0.0, last - release)))
+    return results, ""
 
 
 def main(argv=None):
@@ -196,11 +217,13 @@ def main(argv=None):
                 print(f"symmetry_long_ns = {max(widths) * 1e9:.2f}")
         else:
             table = read_table(args.data, ["time", "iref", "pd", "supply"])
-            delay, why = settling(table["time"], table["iref"], table["pd"], table["supply"], args.typical)
-            if delay is None:
+            releases, why = settling(table["time"], table["iref"], table["pd"], table["supply"], args.typical)
+            if releases is None:
                 print(f"no start-up figure: {why}")
             else:
-                print(f"start_ns = {delay * 1e9:.2f}")
+                for pulse, delay in releases:
+                    print(f"start_after_{pulse * 1e6:.0f}us_ns = {delay * 1e9:.2f}")
+                print(f"start_ns = {max(delay for _, delay in releases) * 1e9:.2f}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

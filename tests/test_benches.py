@@ -53,6 +53,39 @@ UNBALANCED = replace_line(STANDIN, "bxa ", "bxa vss xa I = 80u + 5u*(V(inp) - V(
 # An expression that overflows at 25 us makes ngspice give up the transient there.
 CUT = insert_before_ends(STANDIN, "babort abort VSS V = time > 25u ? 1e300*1e300 : 0")
 
+
+def wake_delays(op, after_1us, after_3us, after_10us):
+    """IDLE enabled a different time after each of the wake bench's four releases onto a recessive bus.
+
+    Each release has a delayed copy of the awake state of its own, and the copy in use changes while
+    the macro is awake long after the last release or asleep, so IDLE never steps at a change.
+    """
+    lines = []
+    for name, delay in (("op", op), ("1us", after_1us), ("3us", after_3us), ("10us", after_10us)):
+        lines += [f"twake_{name} awake VSS awake_{name} VSS z0=50 td={delay}u rel=1e-3 abs=1",
+                  f"rwake_{name} awake_{name} VSS 50"]
+    lines.append("bawake_far awake_far VSS V = time < 10u ? V(awake_op) : time < 20u ? V(awake_1us) : "
+                 "time < 30u ? V(awake_3us) : V(awake_10us)")
+    return replace_line(drop_lines(STANDIN, "rwake "), "twake ", "\n".join(lines))
+
+
+# the slowest wake-up after the last release onto a recessive bus, and after the first
+WAKE_SLOW_LAST = wake_delays(2.0, 2.5, 3.0, 3.5)
+WAKE_SLOW_FIRST = wake_delays(3.5, 3.0, 2.5, 2.0)
+
+
+def idle_dropped(start, stop):
+    """IDLE pulled to its floor between start and stop (us), whatever the bus and PD."""
+    line = [line for line in STANDIN.splitlines() if line.startswith("bidle ")][0]
+    gate = f"*(time > {start}u && time < {stop}u ? 0 : 1)"
+    return replace_line(STANDIN, "bidle ", line.replace("V(awake)*V(awake_far)", "V(awake)*V(awake_far)" + gate))
+
+
+# after the release at 12 us, IDLE drops from 16 to 17 us and is back before the next power-down,
+# and from 17.5 us, where it is still low when PD rises at 18 us
+WAKE_DROPS_AND_RETURNS = idle_dropped(16, 17)
+WAKE_DROPS = idle_dropped(17.5, 18.5)
+
 CASES = {
     "trip": ("trip", STANDIN),
     "trip_stuck": ("trip", STUCK),
@@ -66,6 +99,10 @@ CASES = {
     "powerdown_cut": ("powerdown", CUT),
     "wake": ("wake", STANDIN),
     "wake_stuck": ("wake", STUCK),
+    "wake_slow_last": ("wake", WAKE_SLOW_LAST),
+    "wake_slow_first": ("wake", WAKE_SLOW_FIRST),
+    "wake_drops_and_returns": ("wake", WAKE_DROPS_AND_RETURNS),
+    "wake_drops": ("wake", WAKE_DROPS),
     "bus": ("bus", STANDIN),
     "bus_canl_open": ("bus", CANL_OPEN),
 }
@@ -165,6 +202,10 @@ powerdown = bench_run("powerdown")
 powerdown_cut = bench_run("powerdown_cut")
 wake = bench_run("wake")
 wake_stuck = bench_run("wake_stuck")
+wake_slow_last = bench_run("wake_slow_last")
+wake_slow_first = bench_run("wake_slow_first")
+wake_drops_and_returns = bench_run("wake_drops_and_returns")
+wake_drops = bench_run("wake_drops")
 bus = bench_run("bus")
 bus_canl_open = bench_run("bus_canl_open")
 
@@ -285,16 +326,45 @@ def test_powerdown_run_cut_short_prints_no_figure(powerdown_cut):
 
 # wake-up
 
+RELEASES = ("wake_op_ns", "wake_1us_ns", "wake_3us_ns", "wake_10us_ns")
+
+
 def test_wake(wake):
     assert_clean(wake)
     # IDLE is VDD times a 2.5 us late copy of the PD release, so it crosses VDD/2 exactly that much later
+    for name in RELEASES:
+        assert wake.figures[name] == pytest.approx([2500], rel=1e-4), name
     assert wake.figures["wake_ns"] == pytest.approx([2500], rel=1e-4)
     # the floor of IDLE while asleep, 2% on the recessive bus and 6% once it is dominant
     assert wake.figures["idle_low_pct"] == pytest.approx([2, 6], rel=1e-4)
 
 
+@pytest.mark.parametrize("case, delays", [("wake_slow_last", (2000, 2500, 3000, 3500)),
+                                          ("wake_slow_first", (3500, 3000, 2500, 2000))])
+def test_wake_takes_the_slowest_release(case, delays, request):
+    run = request.getfixturevalue(case)
+    assert_clean(run)
+    for name, delay in zip(RELEASES, delays):
+        assert run.figures[name] == pytest.approx([delay], rel=1e-4), name
+    assert run.figures["wake_ns"] == pytest.approx([3500], rel=1e-4)
+
+
+def test_wake_counts_to_the_last_rise(wake_drops_and_returns):
+    assert_clean(wake_drops_and_returns)
+    # PD crosses half the supply 2.5 ns into its 5 ns edge at 12 us, and IDLE returns at 17 us. The
+    # step has no breakpoint, so its crossing lies within a 5 ns time step of it.
+    assert wake_drops_and_returns.figures["wake_1us_ns"] == pytest.approx([4997.5], abs=5)
+    assert wake_drops_and_returns.figures["wake_ns"] == pytest.approx([4997.5], abs=5)
+
+
+def test_wake_low_at_the_end_of_a_release_gives_no_figure(wake_drops):
+    assert wake_drops.figures["wake_op_ns"] == pytest.approx([2500], rel=1e-4)
+    assert "wake_ns" not in wake_drops.figures
+    assert "no wake-up figure" in wake_drops.log
+
+
 def test_wake_without_switching(wake_stuck):
-    assert "wake" in wake_stuck.failed
+    assert {"valid_op", "valid_1us", "valid_3us", "valid_10us"} <= wake_stuck.failed
     assert "wake_ns" not in wake_stuck.figures
 
 

@@ -192,53 +192,100 @@ def test_symmetry_cli_glitch_gives_no_figure(tmp_path, capsys):
 
 # start-up
 
-def startup_waveforms(tau=200e-9, final=1e-6, ramp_final=None, overshoot=0.0, step=2e-9):
-    """Reference current: on after the ramp, off while PD is high from 20 to 30 us, then settling."""
-    time = np.arange(0, 40e-6, step)
-    pd = np.where((time >= 20e-6) & (time < 30e-6), VDD, 0.0)
+PULSES = ((20e-6, 21e-6), (26e-6, 29e-6), (34e-6, 44e-6))
+
+
+def startup_waveforms(taus=(200e-9, 200e-9, 200e-9), final=1e-6, ramp_final=None, overshoot=0.0, step=2e-9,
+                      pulses=PULSES, stop=49e-6):
+    """Reference current: on after the ramp, off during each PD pulse, then settling with that release's tau."""
+    time = np.arange(0, stop, step)
+    pd = np.zeros_like(time)
     current = np.full_like(time, final if ramp_final is None else ramp_final)
-    current[(time >= 20e-6) & (time < 30e-6)] = 0.0
-    after = time >= 30e-6
-    t = time[after] - 30e-6
-    current[after] = final * (1 - np.exp(-t / tau)) + overshoot * final * np.exp(-t / (3 * tau)) * np.sin(t / tau)
+    for number, ((asserted, release), tau) in enumerate(zip(pulses, taus)):
+        pd[(time >= asserted) & (time < release)] = VDD
+        current[(time >= asserted) & (time < release)] = 0.0
+        end = pulses[number + 1][0] if number + 1 < len(pulses) else stop
+        after = (time >= release) & (time < end)
+        t = time[after] - release
+        current[after] = final * (1 - np.exp(-t / tau)) + overshoot * final * np.exp(-t / (3 * tau)) * np.sin(t / tau)
     return time, current, pd, np.full_like(time, VDD)
 
 
+def delays(releases):
+    return [delay for _, delay in releases]
+
+
 def test_settling_known_time_constant():
-    delay, _ = measure.settling(*startup_waveforms(tau=200e-9), typical=1e-6)
-    assert delay == pytest.approx(200e-9 * math.log(20), rel=0.02)
+    releases, _ = measure.settling(*startup_waveforms(), typical=1e-6)
+    assert delays(releases) == pytest.approx([200e-9 * math.log(20)] * 3, rel=0.02)
+
+
+def test_settling_gives_each_pulse_length():
+    releases, _ = measure.settling(*startup_waveforms(), typical=1e-6)
+    assert [pulse for pulse, _ in releases] == pytest.approx([1e-6, 3e-6, 10e-6], abs=5e-9)
 
 
 def test_settling_scales_with_time_constant():
-    fast, _ = measure.settling(*startup_waveforms(tau=100e-9), typical=1e-6)
-    slow, _ = measure.settling(*startup_waveforms(tau=200e-9), typical=1e-6)
-    assert slow / fast == pytest.approx(2, rel=0.03)
+    releases, _ = measure.settling(*startup_waveforms(taus=(100e-9, 200e-9, 400e-9)), typical=1e-6)
+    first, second, third = delays(releases)
+    assert second / first == pytest.approx(2, rel=0.03)
+    assert third / first == pytest.approx(4, rel=0.03)
+
+
+@pytest.mark.parametrize("taus", [(100e-9, 300e-9, 150e-9), (300e-9, 100e-9, 150e-9), (150e-9, 100e-9, 300e-9)])
+def test_settling_worst_release_in_every_order(taus, tmp_path, capsys):
+    time, current, pd, supply = startup_waveforms(taus=taus)
+    data = write(tmp_path / "startup.txt", {"time": time, "iref": current, "v(pd)": pd, "v(supply)": supply})
+    assert measure.main(["startup", str(data), "--typical", "1e-6"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("start_ns =")[1]) == pytest.approx(300e9 * 1e-9 * math.log(20), rel=0.02)
+    for pulse, tau in zip((1, 3, 10), taus):
+        assert float(out.split(f"start_after_{pulse}us_ns =")[1].split()[0]) == pytest.approx(tau * 1e9 * math.log(20), rel=0.02)
 
 
 def test_settling_takes_the_later_band_edge_in_both_orders():
     # overshoot leaves the band on the high side last; a slow tail leaves it on the low side last
-    ring, _ = measure.settling(*startup_waveforms(tau=100e-9, overshoot=0.5), typical=1e-6)
-    plain, _ = measure.settling(*startup_waveforms(tau=100e-9), typical=1e-6)
-    assert ring > plain
-    time, current, pd, supply = startup_waveforms(tau=100e-9, overshoot=0.5)
-    late = (time > 31.5e-6) & (time < 31.6e-6)
+    ring, _ = measure.settling(*startup_waveforms(taus=(100e-9,) * 3, overshoot=0.5), typical=1e-6)
+    plain, _ = measure.settling(*startup_waveforms(taus=(100e-9,) * 3), typical=1e-6)
+    assert all(r > p for r, p in zip(delays(ring), delays(plain)))
+    time, current, pd, supply = startup_waveforms(taus=(100e-9,) * 3, overshoot=0.5)
+    late = (time > 30.5e-6) & (time < 30.6e-6)
     current[late] = 0.9e-6
     low_last, _ = measure.settling(time, current, pd, supply, typical=1e-6)
-    assert low_last == pytest.approx(1.6e-6, abs=10e-9)
+    assert delays(low_last)[1] == pytest.approx(1.6e-6, abs=10e-9)
+    assert delays(low_last)[0] == pytest.approx(delays(ring)[0], abs=1e-12)
 
 
 def test_settling_no_figure_when_ramp_left_reference_dead():
-    delay, why = measure.settling(*startup_waveforms(ramp_final=0.0), typical=1e-6)
-    assert delay is None and "ramp" in why
+    releases, why = measure.settling(*startup_waveforms(ramp_final=0.0), typical=1e-6)
+    assert releases is None and "ramp" in why
 
 
 def test_settling_no_figure_when_final_current_is_low():
-    delay, why = measure.settling(*startup_waveforms(final=0.4e-6), typical=1e-6)
-    assert delay is None and "half" in why
+    releases, why = measure.settling(*startup_waveforms(final=0.4e-6), typical=1e-6)
+    assert releases is None and "half" in why
+
+
+def test_settling_no_figure_when_a_release_runs_into_the_next_pulse():
+    # 1.6 us of time constant needs 4.8 us to reach the band, and the next pulse comes 5 us after release
+    releases, why = measure.settling(*startup_waveforms(taus=(200e-9, 1.6e-6, 200e-9)), typical=1e-6)
+    assert releases is None and "release at 28.99" in why and "had not settled" in why
+
+
+def test_settling_window_ends_where_pd_starts_to_rise():
+    # PD rises over 10 ns, and the current collapses 4 ns into the edge, before PD reaches half the supply
+    time, current, pd, supply = startup_waveforms()
+    for asserted, _ in PULSES[1:]:
+        edge = (time >= asserted - 10e-9) & (time < asserted)
+        pd[edge] = VDD * (time[edge] - (asserted - 10e-9)) / 10e-9
+        current[(time >= asserted - 6e-9) & (time < asserted)] = 0.0
+    releases, why = measure.settling(time, current, pd, supply, typical=1e-6)
+    assert releases is not None, why
+    assert delays(releases) == pytest.approx([200e-9 * math.log(20)] * 3, rel=0.02)
 
 
 def test_settling_cli(tmp_path, capsys):
-    time, current, pd, supply = startup_waveforms(tau=200e-9)
+    time, current, pd, supply = startup_waveforms()
     data = write(tmp_path / "startup.txt", {"time": time, "iref": current, "v(pd)": pd, "v(supply)": supply})
     assert measure.main(["startup", str(data), "--typical", "1e-6"]) == 0
     value = float(capsys.readouterr().out.split("start_ns =")[1])
@@ -280,4 +327,11 @@ def test_missing_column_fails(tmp_path):
 def test_startup_without_power_down_fails(tmp_path):
     time, current, pd, supply = startup_waveforms()
     data = write(tmp_path / "startup.txt", {"time": time, "iref": current, "v(pd)": 0 * pd, "v(supply)": supply})
+    assert measure.main(["startup", str(data), "--typical", "1e-6"]) == 1
+
+
+def test_startup_with_a_pulse_that_left_the_reference_on_fails(tmp_path):
+    time, current, pd, supply = startup_waveforms()
+    current[(time >= 26e-6) & (time < 29e-6)] = 1e-6
+    data = write(tmp_path / "startup.txt", {"time": time, "iref": current, "v(pd)": pd, "v(supply)": supply})
     assert measure.main(["startup", str(data), "--typical", "1e-6"]) == 1
