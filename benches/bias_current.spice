@@ -4,7 +4,8 @@ KIRD bias reference alone: unit current on vbp after a slow supply ramp
 * The ramp has no fast edge, so only the start-up circuit can bring the core up.
 vvdd vdda 0 pwl(0 0 100u {vdd})
 
-xbias vdda 0 vbp kird_bias
+* en_n low: awake all through the ramp, as after a power-up with PD low
+xbias vdda 0 vbp 0 kird_bias
 
 * vbp loads: the tail units of kird_pre and kird_dec, the timer source of kird_pwr (w 1)
 * and the estimated wire between the blocks

@@ -15,7 +15,7 @@ rpd pd_drive pd 1k
 vidle idle_raw 0 0
 
 * the macro's bias, control logic and power block
-xbias vdda 0 vbp kird_bias
+xbias vdda 0 vbp en_n kird_bias
 xctrl done en en_n idle idle_raw pd 0 vdd kird_ctrl
 xpwr vdd vdda 0 vref vref_sw vbp en en_n done kird_pwr
 

@@ -10,6 +10,7 @@ set finger_table {
     long_n_up    sky130_fd_pr__nfet_01v8       1     20    top
     start_n      sky130_fd_pr__nfet_01v8       1     4     top
     short_n      sky130_fd_pr__nfet_01v8       1     2     top
+    reset_n      sky130_fd_pr__nfet_01v8       1     0.5   top
 }
 
 # NMOS pair: three rows of six two-finger units between dummy fingers. MN1's two units
@@ -116,6 +117,8 @@ set startup_devices {
     MSA2  start_n    10.25  low
     MSA1  start_n    15.15  low
     MSD3  long_n_up  31.35  low
+    MRS   reset_n    18.295 low
+    MRG   reset_n    19.685 low
 }
 
 # Wells, rails and taps
@@ -283,6 +286,25 @@ foreach device {MKN MSD3} {
     vbar m1 $x $rail_y(3) [expr {$start_low + 0.5}] $strip_width
 }
 
+# Power-down reset: MRS shares sense with MSA1's strip, both sources go to the rail below,
+# MRG's drain takes the ng track, and en_n leaves both gates on a metal 3 riser to the top edge
+lassign [terminal MSA1 right] x1 y
+lassign [terminal MRS left] x2 y
+hbar m1 $start_low $x1 $x2 $strip_width
+lassign [terminal MRS right] x1 y
+lassign [terminal MRG left] x2 y
+hbar m1 $start_low $x1 $x2 $strip_width
+vbar m1 $x1 $rail_y(3) [expr {$start_low + 0.5}] $strip_width
+vbar m1 $x2 $rail_y(3) [expr {$start_low + 0.5}] $strip_width
+lassign [terminal MRS gate] x1 gate_y
+lassign [terminal MRG gate] x2 gate_y
+hbar m1 $gate_y $x1 $x2 $strip_width
+set en_n_x [expr {($x1 + $x2) / 2.0}]
+stack $en_n_x $gate_y
+vbar m3 $en_n_x $gate_y $well_top 0.3
+lassign [terminal MRG right] ng_reset_x y
+via1 $ng_reset_x $start_low
+
 # vbp: one column from each upper gate through the channel to the gate below it
 set vbp_columns {}
 foreach {upper lower} {MSD1 MSA2 MSD2 MSD3} {
@@ -318,7 +340,7 @@ lassign [terminal MSA2 left] x2 y
 hbar m1 $start_low $x1 $x2 0.4
 set x [expr {($x1 + $x2) / 2.0}]
 via1 $x $start_low
-hbar m2 $start_low $x $ng_x $track_width
+hbar m2 $start_low [expr {min($x, $ng_x)}] $ng_reset_x $track_width
 lassign [terminal MSU left] vdda_x y
 stack $vdda_x $start_low
 
@@ -363,6 +385,7 @@ riser $kick_x $channel(kick) $pmos_y
 label_at vdda m1 0.5 $vdda_y
 label_at vss m1 $block_left 0.0
 label_at vbp m3 $vbp_x 22.5
+label_at en_n m3 $en_n_x 27.0
 label_at ng m3 $ng_x 22.5
 label_at ns m3 $ns_x 5.0
 label_at sense m2 30.0 $channel(sense)

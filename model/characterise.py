@@ -196,7 +196,7 @@ vvref vref_source 0 {vref}
 rvref vref_source vref 100
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
-xbias vdda 0 vbp kird_bias
+xbias vdda 0 vbp en_n kird_bias
 xpwr vdd vdda 0 vref vref_sw vbp en en_n done kird_pwr
 xctrl done en en_n logic_out dec_out pd 0 vdd kird_ctrl
 xlogic_load logic_out 0 0 vdd vdd logic_out_n sky130_fd_sc_hd__inv_4

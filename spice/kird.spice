@@ -10,7 +10,7 @@ xpre vdda VSS vbp taph tapl outp outn kird_pre
 xdec vdda VSS vref_sw vbp en en_n outp outn vhys idle_raw kird_dec
 
 * bias and power
-xbias vdda VSS vbp kird_bias
+xbias vdda VSS vbp en_n kird_bias
 xpwr VDD vdda VSS VREF vref_sw vbp en en_n done kird_pwr
 
 * power-down gating

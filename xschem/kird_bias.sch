@@ -8,6 +8,7 @@ T {KIRD bias: beta-multiplier with its NMOS pair in weak inversion, I = UT ln(8)
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=vdda sim_pinnumber=1}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=vbp sim_pinnumber=3}
+C {devices/iopin.sym} -400 -390 0 0 {name=p4 lab=en_n sim_pinnumber=4}
 T {Core} -100 -560 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -440 0 0 {name=MP1[1:0] L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l1 lab=vdda}
@@ -122,3 +123,18 @@ C {devices/lab_pin.sym} 2180 -120 0 0 {name=l61 lab=kick}
 C {devices/lab_pin.sym} 2220 -90 0 0 {name=l62 lab=ng}
 C {devices/lab_pin.sym} 2220 -120 0 0 {name=l63 lab=vss}
 T {start device: source follower injecting into ng (gate on vss kills the start)} 2240 -130 0 0 0.2 0.2 {}
+T {Power-down reset} 2700 -560 0 0 0.4 0.4 {}
+T {en_n comes from the always-on side and is high all through power-down.} 2700 -530 0 0 0.25 0.25 {}
+T {Every release then starts from ng and sense at vss, as from a cold start, so kick fires each time.} 2700 -505 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -440 0 0 {name=MRG L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -470 0 0 {name=l79 lab=ng}
+C {devices/lab_pin.sym} 2780 -440 0 0 {name=l80 lab=en_n}
+C {devices/lab_pin.sym} 2820 -410 0 0 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 2820 -440 0 0 {name=l82 lab=vss}
+T {empties ng in power-down, where MN1 alone leaves 0.4 to 0.5 V for 10 us at ss_cold; 25 pA off at ff_hot against the 1.5 uA of the core} 2840 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -280 0 0 {name=MRS L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -310 0 0 {name=l83 lab=sense}
+C {devices/lab_pin.sym} 2780 -280 0 0 {name=l84 lab=en_n}
+C {devices/lab_pin.sym} 2820 -250 0 0 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 2820 -280 0 0 {name=l86 lab=vss}
+T {empties sense in power-down, so kick rises with vdda at release; same size and reason as MRG} 2840 -290 0 0 0.2 0.2 {}
