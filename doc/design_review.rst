@@ -8,7 +8,9 @@ them before design work began, and no limit of the specification was eased. A
 second reading of the plan added case 10, and a reading of the first whole
 circuit added cases 11 to 14. A reading of the drawn core, the model and the
 logic, and of the plan's sections beyond the specification (the whole macro
-drawn, and a low-power mode), added cases 15 to 19.
+drawn, and a low-power mode), added cases 15 to 19. A reading of the drawn
+reference and power blocks, driven by stimuli that the benches did not use,
+added case 20.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +199,24 @@ drawn, and a low-power mode), added cases 15 to 19.
      - The plan budgets 5.5 to 9, and the block's own row (at least 5) stands.
        The open item for the old range is closed.
      - pre_gain (signoff/kird_pre.toml)
+   * - 20
+     - Wake-up after a PD pulse from the awake state, idle bus, ss_cold and
+       1.62 V, extracted blocks: 4.64 us after a 1 us pulse, 5.38 us after
+       3 us and 4.14 us after 10 us, against the specification's 5 us. The
+       wake bench released PD only from its operating point's power-down,
+       where every node of kird_bias sits at 0 V, and read 3.57 us. After a
+       real pulse ng and the start-up's sense node still hold about 0.47 and
+       0.61 V, the start-up does not kick, and vbp creeps to its value over
+       about 3 us, so the timer starts late. bias_start's 1864 ns at ss_cold
+       was the same effect.
+     - a binding row missed in a real case
+     - MRG and MRS in kird_bias pull ng and sense to vss while en_n is high,
+       from the always-on side, so every release starts as a cold start does.
+       The wake bench releases PD from the operating point and after pulses
+       of 1, 3 and 10 us from the awake state, the start-up bench after the
+       same three pulses, and each figure is the worst release. Wake-up at
+       ss_cold now reads 3.24 to 3.54 us and the start-up at most 697 ns
+       (doc/design_notes.md).
+     - wakeup and bias_start (benches/wake.spice, benches/startup.spice);
+       the crossings and 30 mismatch samples at ss_cold and ff_hot in
+       doc/crossings.md

@@ -351,6 +351,16 @@ def plot_noise(runs, doc):
     return figures
 
 
+# The wake bench's releases onto a recessive bus, in order, by the name of each figure
+WAKE_RELEASES = (("wake_op_ns", "from op"), ("wake_1us_ns", "after 1 us"), ("wake_3us_ns", "after 3 us"),
+                 ("wake_10us_ns", "after 10 us"))
+
+
+def release_times(time, pd, vdd):
+    """Every fall of PD through half the supply."""
+    return [edge for edge, sense in measure.crossings(time, pd, vdd / 2) if sense < 0]
+
+
 def plot_wake(runs, doc):
     folders = bench_folders(runs, "wake", "wake")
     corners = sorted({corner_of(folder) for folder in folders})
@@ -359,18 +369,27 @@ def plot_wake(runs, doc):
     dominant = None
     for number, folder in enumerate(folders):
         data = read_data(folder / "wake.dat", ["time", "pd", "idle", "drive"])
-        wake = figure(folder / "run.log", "wake_ns")
+        log = folder / "run.log"
+        wake = figure(log, "wake_ns")
         vdd = spice_number(run_params(folder)["vdd"])
         figures[folder.name] = wake
         dominant = crossing(data["time"], data["drive"], 1.0, rising=True)
+        releases = [edge for edge in release_times(data["time"], data["pd"], vdd) if edge < dominant]
+        if len(releases) != len(WAKE_RELEASES):
+            raise DataError(f"{folder}: {len(releases)} releases of PD before the bus turns dominant, "
+                            f"expected {len(WAKE_RELEASES)}")
 
         color = f"C{number}"
         time_us = data["time"] * 1e6
-        release = crossing(data["time"], data["pd"], vdd / 2, rising=False) * 1e6
         axes[0].plot(time_us, data["pd"], color=color, label=f"VDD {vdd:g} V")
-        axes[1].plot(time_us, data["idle"], color=color, label=f"VDD {vdd:g} V, wake-up {wake / 1e3:.2f} us")
-        axes[1].annotate("", (release + wake / 1e3, vdd / 2), (release, vdd / 2),
-                         arrowprops={"arrowstyle": "->", "color": color, "linewidth": 0.8})
+        axes[1].plot(time_us, data["idle"], color=color, label=f"VDD {vdd:g} V, at most {wake / 1e3:.2f} us")
+        for release, (name, label) in zip(releases, WAKE_RELEASES):
+            delay = figure(log, name)
+            start = release * 1e6
+            axes[1].annotate("", (start + delay / 1e3, vdd / 2), (start, vdd / 2),
+                             arrowprops={"arrowstyle": "->", "color": color, "linewidth": 0.8, "shrinkA": 0, "shrinkB": 0})
+            if number == 0:
+                axes[1].text(start, 0.12, label, fontsize=7, color="0.3")
     for axis in axes:
         axis.axvspan(dominant * 1e6, time_us[-1], color="0.9")
         axis.grid(alpha=0.3)
@@ -379,8 +398,9 @@ def plot_wake(runs, doc):
     axes[1].set_ylabel("IDLE (V)")
     axes[1].set_xlabel("Time (us)")
     axes[1].set_xlim(0, time_us[-1])
-    axes[1].legend(loc="center right", fontsize=7)
-    finish(fig, doc / "datasheet_wake.png", "Wake-up from PD release onto a recessive, then a dominant bus",
+    axes[1].legend(loc="center right", fontsize=7, title="wake-up", title_fontsize=7)
+    finish(fig, doc / "datasheet_wake.png",
+           "Wake-up from PD releases onto a recessive, then a dominant bus",
            one_view(folders), "wake", f"wake bench at {' and '.join(corners)} ("
            + "; ".join(run_conditions(folder) for folder in folders) + ")")
     return figures

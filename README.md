@@ -26,22 +26,22 @@ All five analog blocks are drawn by Magic Tcl scripts in layout/, which place th
 | Block | Size | Matching and placement | Own row | Worst (extracted) |
 |---|---|---|---|---|
 | kird_att | 287 x 89 um | 190 units and two dummies in one row of one orientation. The CANH and CANL units of each group alternate and every group is mirrored about the centre. The tap tracks run between vss shields, clear of the other side's moving nets. | falling trip of the attenuator alone, 0.635 to 0.675 V, mean ± 3σ of 30 samples | 0.6398 V (ss_cold, Vcm 3.0 V) |
-| kird_bias | 43 x 41 um | MN1 and MN2 (2 and 16 two-finger units) in three rows of six with end dummies, MN1 in the middle of the middle row, so both share one centroid; the mirror row ABBA with dummies; Rs as six series units of 1 um width; the start-up devices in rows of their own | unit current, 0.25 to 0.9 uA, mean ± 3σ of 30 samples | 0.290 uA (ss_cold) and 0.809 uA (ff_hot) |
+| kird_bias | 43 x 41 um | MN1 and MN2 (2 and 16 two-finger units) in three rows of six with end dummies, MN1 in the middle of the middle row, so both share one centroid; the mirror row ABBA with dummies; Rs as six series units of 1 um width; the start-up devices and the power-down reset in rows of their own | unit current, 0.25 to 0.9 uA, mean ± 3σ of 30 samples | 0.303 uA (ss_cold) and 0.796 uA (ff_hot) |
 | kird_pre | 121 x 22 um | input pair as ABBA ABBA fingers with end dummies, tail units in two rows on either side, load strings interleaved with end dummies | differential gain at least 5 | 5.58 (ff_hot) |
 | kird_dec | 34 x 19 um | input pair ABBA with end dummies; diode, cross-coupled and output loads common-centroid in two mirrored rows | hysteresis at its input, 1 to 6 mV | 1.39 mV (ff_hot) |
-| kird_pwr | 36 x 30 um | header in its own vdd well at the vdd and vdda edge with a 4 um vdda strap, the VREF switch in its own vref well below it, the timer's MIM capacitor with no device under it | done after PD release, 1500 to 3600 ns at both supply ends | 1521 ns (ff_hot, 1.62 V) and 3546 ns (ss_cold, 1.98 V) |
+| kird_pwr | 36 x 30 um | header in its own vdd well at the vdd and vdda edge with a 4 um vdda strap, the VREF switch in its own vref well below it, the timer's MIM capacitor with no device under it | done after PD release, 1500 to 3600 ns at both supply ends | 1504 ns (ff_hot, 1.62 V) and 3546 ns (ss_cold, 1.98 V) |
 
 The block rows come from `signoff run signoff/kird_BLOCK.toml`, which passes for all five. Pictures of the layouts are in doc/ (kird_att_layout.png and so on), written by scripts/layout_png.py through `make layout-pictures`.
 
 ## Results
 
-The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md), which ended SIGNOFF PASS. All five analog blocks are simulated on their extracted netlists (Magic, capacitance only), the routed kird_ctrl on its write_cdl netlist with the kit cells' transistors, and the nets between the blocks carry estimated wire loads (spice/kird_wire_loads.spice), because the macro is not drawn as a whole yet. The column View reads "extracted blocks" for that reason, and signoff labels these rows "on the schematic". Each row is judged at tt, ss_cold (ss, res high, 1.62 V, -40 C) and ff_hot (ff, res low, 1.98 V, 125 C) unless it names fewer corners, and the trip rows over 30 fixed-seed mismatch samples at both ends of the common-mode range. The noise rows take the bus-referred noise of the whole chain up to the decision stage's latch (benches/noise.spice). doc/datasheet.md gives the same figures as min, typical and max, with the plots.
+The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md) that `make test` makes, which ended SIGNOFF PASS. All five analog blocks are simulated on their extracted netlists (Magic, capacitance only), the routed kird_ctrl on its write_cdl netlist with the kit cells' transistors, and the nets between the blocks carry estimated wire loads (spice/kird_wire_loads.spice), because the macro is not drawn as a whole yet. The column View reads "extracted blocks" for that reason, and signoff labels these rows "on the schematic". Each row is judged at tt, ss_cold (ss, res high, 1.62 V, -40 C) and ff_hot (ff, res low, 1.98 V, 125 C) unless it names fewer corners, and the trip rows over 30 fixed-seed mismatch samples at both ends of the common-mode range. The noise rows take the bus-referred noise of the whole chain up to the decision stage's latch (benches/noise.spice). doc/datasheet.md gives the same figures as min, typical and max, with the plots.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| Rising trip (IDLE releases), mean ± 3σ of 30 samples | ≥ 0.6 and ≤ 0.9 V | 0.7895 V | ss_cold vcm=3.0 | extracted blocks | met |
-| Falling trip (IDLE asserts), mean ± 3σ of 30 samples | ≥ 0.5 and ≤ 0.8 V | 0.6849 V | ss_cold vcm=3.0 | extracted blocks | met |
-| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 98.30 mV | ff_hot vcm=2.0 | extracted blocks | met |
+| Rising trip (IDLE releases), mean ± 3σ of 30 samples | ≥ 0.6 and ≤ 0.9 V | 0.7897 V | ss_cold vcm=3.0 | extracted blocks | met |
+| Falling trip (IDLE asserts), mean ± 3σ of 30 samples | ≥ 0.5 and ≤ 0.8 V | 0.6852 V | ss_cold vcm=3.0 | extracted blocks | met |
+| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 98.36 mV | ff_hot vcm=2.0 | extracted blocks | met |
 | Bus-referred noise, 10 Hz to 1 MHz | ≤ 500 uV | 287.2 uV | ss_cold temp=125 | extracted blocks | met |
 | Bus-referred noise (stretch) | ≤ 300 uV | 287.2 uV | ss_cold temp=125 | extracted blocks | met, stretch |
 | Delay, 0 to 2 V step to IDLE release | ≤ 150 ns | 66.0 ns | ss_cold vcm=3.0 | extracted blocks | met |
@@ -49,16 +49,16 @@ The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md)
 | Active supply current | ≤ 40 uA | 11.95 uA | tt | extracted blocks | met |
 | Power-down supply current | ≤ 1000 nA | 22.1 nA | ff_hot | extracted blocks | met |
 | Power-down supply current (stretch) | ≤ 200 nA | 22.1 nA | ff_hot | extracted blocks | met, stretch |
-| Wake-up to a valid IDLE | ≤ 5000 ns | 3568 ns | ss_cold vdd=1.62 | extracted blocks | met |
-| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0069 % | tt vdd=1.98 | extracted blocks | met |
-| Reference start-up from PD release | ≤ 2000 ns | 1864 ns | ss_cold | extracted blocks | met |
+| Wake-up to a valid IDLE, slowest of four releases | ≤ 5000 ns | 3543 ns | ss_cold vdd=1.98 | extracted blocks | met |
+| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0069 % | ff_hot vdd=1.62 | extracted blocks | met |
+| Reference start-up from PD release, slowest of three releases | ≤ 2000 ns | 697 ns | ss_cold | extracted blocks | met |
 | Input resistance of each line | ≥ 100 kOhm | 153.2 kOhm | ff_hot temp=-40 | extracted blocks | met |
 | Tap voltage with both lines at 5 V | ≤ 1.62 V | 1.022 V | ss_cold | extracted blocks | met |
 | CAN pattern errors, typical corner | ≤ 0 | 0 | tt, both rates, every common mode | extracted blocks | met |
 | CAN pattern errors, every corner | ≤ 0 | 0 | every corner, rate and common mode | extracted blocks | met |
 | CAN FD pattern errors, 2 and 5 Mbit/s (project row) | ≤ 0 | 0 | every corner, rate and common mode | extracted blocks | met |
-| Recessive width less its bit times, 2 Mbit/s, shortest and longest run (project rows) | ≥ -65 and ≤ 40 ns | -20.09 and -12.72 ns | ss_cold and ff_hot | extracted blocks | met |
-| The same, 5 Mbit/s (project rows) | ≥ -45 and ≤ 15 ns | -20.87 and -11.45 ns | ss_cold and ff_hot | extracted blocks | met |
+| Recessive width less its bit times, 2 Mbit/s, shortest and longest run (project rows) | ≥ -65 and ≤ 40 ns | -20.26 to -12.81 ns | ss_cold and ff_hot | extracted blocks | met |
+| The same, 5 Mbit/s (project rows) | ≥ -45 and ≤ 15 ns | -20.87 to -11.35 ns | ss_cold and ff_hot | extracted blocks | met |
 | Model against transistors, rising trip | ≤ 20 mV | 0.0004 mV | tt | model | met |
 | False-toggle rate (stretch) | printed only | 1.2e-44 per s | ff_hot | model | printed |
 | Model's falling trip at Vcm 3.0 V (project row) | ≥ 0.5 and ≤ 0.8 V | 0.6508 to 0.6515 V | every corner | model | met |
@@ -67,6 +67,8 @@ The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md)
 | Flow setup slack | ≥ 0 ns | 3.849 ns | slow corner, 5% derate | routed layout | met |
 | Flow hold slack | ≥ 0 ns | 5.115 ns | fast corner, 5% derate | routed layout | met |
 | Flow violations | ≤ 0 | 0 | routing DRC and antennas | routed layout | met |
+
+The wake bench releases PD onto a recessive bus from the power-down of its operating point and after pulses of 1, 3 and 10 us from the awake state, and the start-up bench after the same three pulses. Each figure is the slowest of its releases, because kird_bias must start from whatever state a power-down leaves it in. While PD is high, en_n empties its diode node and the start-up's sense node, so every release starts the reference as a cold start does.
 
 The supply and power-down rows are judged at one corner each, as the specification states them. Both benches were also run at all three corners with `signoff sim signoff/kird.toml supply powerdown --corner tt,ss_cold,ff_hot` (extracted blocks):
 

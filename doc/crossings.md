@@ -59,3 +59,25 @@ Once kird_bias and kird_pwr were drawn, their own benches and the macro's start-
 | pattern, 5 Mbit/s | recessive widths less bit times | -14.2 to -10.7 ns | -22.7 to -15.6 ns | -45 to 15 ns |
 
 Nothing failed here either. The timer's delay varies less at the crossings than at the sign-off corners, because there the resistor corner and the temperature move its charging current, which follows UT/R, in opposite directions. The start-up is slowest at ss_cold (1864 ns, a sign-off corner), not at a crossing.
+
+## Wake-up and start-up after every release
+
+kird_bias now resets ng and sense while PD is high, and the wake and start-up benches release PD after pulses of 1, 3 and 10 us from the awake state as well as from the operating point (the wake bench only). Each figure below is the worst of those releases. The crossings come from `signoff sim benches/crossings/kird.toml startup wake powerdown`, `benches/crossings/kird_bias.toml bias` and `benches/crossings/kird_pwr.toml pwr`, each with `--corner ss_reslow,ff_reshigh`, with all five blocks extracted. The bias bench ran over its row's 30 samples, the others without mismatch.
+
+| Bench | Figure | ss_reslow | ff_reshigh | Limit |
+|---|---|---|---|---|
+| startup | start_ns | 475 ns | 561 ns | 2000 ns |
+| wake, 1.62 / 1.98 V | wake_ns | 2374 / 2299 ns | 2313 / 2485 ns | 5000 ns |
+| | idle_low_pct (highest) | 0.0012 % | 0.0069 % | 10 % |
+| powerdown | ipd_na | 0.18 nA | 14.4 nA | 1000 nA |
+| bias (kird_bias alone, over mismatch) | iu_ua, mean ± 3σ | 0.436 to 0.548 uA | 0.493 to 0.582 uA | 0.25 to 0.9 uA |
+| pwr (kird_pwr alone), 1.62 / 1.98 V | done_ns | 2291 / 2274 ns | 2304 / 2461 ns | 1500 to 3600 ns |
+
+The same two benches then ran over 30 fixed-seed mismatch samples at the sign-off corners where they are slowest and fastest, each at its own supply (`signoff sim signoff/kird.toml startup wake --corner ss_cold,ff_hot --samples 30`):
+
+| Figure | ss_cold (1.62 V): range, mean, σ, mean + 3σ | ff_hot (1.98 V): range, mean, σ, mean + 3σ | Limit |
+|---|---|---|---|
+| wake_ns | 3287 to 3798 ns, 3541 ns, 117 ns, 3891 ns | 1502 to 1664 ns, 1578 ns, 36 ns, 1685 ns | 5000 ns |
+| start_ns | 595 to 775 ns, 708 ns, 43 ns, 837 ns | 416 to 532 ns, 465 ns, 27 ns, 544 ns | 2000 ns |
+
+Nothing failed. The release from the operating point was the slowest wake-up in all 30 samples at ss_cold and in 28 at ff_hot, where the release after 10 us was slower by at most 4 ns in the other two. IDLE rose exactly once after each release in every run, read on the 50 ns grid of wake.dat. The start-up's margin to its limit at ss_cold went from about 4% before the reset to more than 60% at mean + 3σ.

@@ -19,7 +19,7 @@ KIRD is a hard macro for the SKY130 process that raises IDLE while a CAN bus is 
           kird_bias: beta-multiplier → vbp for kird_pre, kird_dec and the timer
 ```
 
-The attenuator (kird_att) scales both lines by α = 0.178 and subtracts the trip offset as a current from vref_sw through Ri1 on the CANL side. The preamplifier (kird_pre) is a pfet_01v8_lvt pair with resistor loads and a gain of about 7, and the decision stage (kird_dec) is a latch with its own small hysteresis. The decision stage switches Ri2 between vref_sw and ground, which sets the 100 mV hysteresis by a resistor ratio as well. kird_pwr holds the header, the VREF switch and the wake timer, and kird_ctrl gates IDLE with PD and with the timer's done.
+The attenuator (kird_att) scales both lines by α = 0.178 and subtracts the trip offset as a current from vref_sw through Ri1 on the CANL side. The preamplifier (kird_pre) is a pfet_01v8_lvt pair with resistor loads and a gain of about 7, and the decision stage (kird_dec) is a latch with its own small hysteresis. The decision stage switches Ri2 between vref_sw and ground, which sets the 100 mV hysteresis by a resistor ratio as well. kird_pwr holds the header, the VREF switch and the wake timer, and kird_ctrl gates IDLE with PD and with the timer's done. While PD is high, en_n from the always-on side also holds kird_bias in its zero state, so the reference starts the same way at every wake-up, however long the power-down was.
 
 | Quantity | Equation | Value |
 |---|---|---|
@@ -57,27 +57,27 @@ PD should come from standard cells on VDD. The benches drive it through 1 kOhm w
 
 ## Electrical characteristics
 
-The figures come from the sign-off run `signoff run signoff/kird.toml`, which passed. Each row is judged at three corners: tt (1.8 V, 27 C), ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff, resistors and capacitors low, 1.98 V, 125 C). Min and max are the extremes over those corners and the conditions in the second column, and typ is the tt figure. The trip rows are mean ± 3σ of 30 fixed-seed mismatch samples at 2.0 and 3.0 V of common mode, and their typ is the tt mean at 2.0 V. The view "extracted blocks" means that all five analog blocks (kird_att, kird_bias, kird_pre, kird_dec and kird_pwr) are simulated on their extracted layouts (Magic, capacitance only). The routed kird_ctrl is simulated from the netlist that the flow's write_cdl writes, with the kit cells' transistor netlists, and the nets between the blocks carry estimated wire loads (spice/kird_wire_loads.spice), because the macro itself is not drawn yet. signoff labels these rows "on the schematic" for that reason.
+The figures come from the sign-off run `signoff run signoff/kird.toml` that `make test` makes, which passed. Each row is judged at three corners: tt (1.8 V, 27 C), ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff, resistors and capacitors low, 1.98 V, 125 C). Min and max are the extremes over those corners and the conditions in the second column, and typ is the tt figure. The trip rows are mean ± 3σ of 30 fixed-seed mismatch samples at 2.0 and 3.0 V of common mode, and their typ is the tt mean at 2.0 V. The view "extracted blocks" means that all five analog blocks (kird_att, kird_bias, kird_pre, kird_dec and kird_pwr) are simulated on their extracted layouts (Magic, capacitance only). The routed kird_ctrl is simulated from the netlist that the flow's write_cdl writes, with the kit cells' transistor netlists, and the nets between the blocks carry estimated wire loads (spice/kird_wire_loads.spice), because the macro itself is not drawn yet. signoff labels these rows "on the schematic" for that reason.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | View |
 |---|---|---|---|---|---|---|---|
-| Rising trip, IDLE releases | mean ± 3σ, Vcm 2.0 and 3.0 V | 0.726 | 0.758 | 0.789 | 0.6 to 0.9 | V | extracted blocks |
+| Rising trip, IDLE releases | mean ± 3σ, Vcm 2.0 and 3.0 V | 0.726 | 0.758 | 0.790 | 0.6 to 0.9 | V | extracted blocks |
 | Falling trip, IDLE asserts | mean ± 3σ, Vcm 2.0 and 3.0 V | 0.616 | 0.651 | 0.685 | 0.5 to 0.8 | V | extracted blocks |
-| Hysteresis | mean ± 3σ, Vcm 2.0 and 3.0 V | 98.3 | 107 | 116.4 | 50 to 200 | mV | extracted blocks |
+| Hysteresis | mean ± 3σ, Vcm 2.0 and 3.0 V | 98.4 | 107 | 116.5 | 50 to 200 | mV | extracted blocks |
 | Bus-referred noise, 10 Hz to 1 MHz | at -40 and 125 C | 191.9 | 272.6 (125 C) | 287.2 | 500 (stretch 300) | uV rms | extracted blocks |
 | Delay, 0 to 2 V step to IDLE release | 60 Ohm, 20 ns edges, Vcm 2.0 and 3.0 V | 38.0 | 50.0 | 66.0 | 150 | ns | extracted blocks |
 | Delay, 2 to 0 V step to IDLE assertion | as above | 52.1 | 66.1 | 86.1 | 150 | ns | extracted blocks |
 | Active supply current | highest of recessive, dominant and the 1 Mbit/s pattern | 8.25 | 11.95 | 18.54 | 40 at tt | uA | extracted blocks |
 | Power-down supply current | bus recessive or dominant | 0.09 | 0.14 | 22.1 | 1000 at ff_hot (stretch 200) | nA | extracted blocks |
-| Wake-up, PD release to a valid IDLE | recessive bus, VDD 1.62 and 1.98 V | 1525 | 2466 | 3568 | 5000 | ns | extracted blocks |
+| Wake-up, PD release to a valid IDLE | recessive bus, VDD 1.62 and 1.98 V, slowest of four releases | 1511 | 2432 to 2480 | 3543 | 5000 | ns | extracted blocks |
 | IDLE while powered down or waking | share of VDD, VDD 1.62 and 1.98 V | 0 | 0.007 | 0.007 | 10 | % | extracted blocks |
-| Reference start-up from PD release | after a 100 us VDD ramp | 321 | 670 | 1864 | 2000 | ns | extracted blocks |
+| Reference start-up from PD release | after a 100 us VDD ramp, slowest of three releases | 222 | 222 | 697 | 2000 | ns | extracted blocks |
 | Input resistance of each line | powered or down, -40 and 125 C | 153.2 | 177.7 | 224.5 | at least 100 | kOhm | extracted blocks |
 | Tap voltage, both lines at 5 V | | 0.888 | 1.022 | 1.022 | 1.62 | V | extracted blocks |
 | Bit errors over the 20-bit CAN pattern | 83.33 kbit/s and 1 Mbit/s, Vcm 2.0, 2.5, 3.0 V | 0 | 0 | 0 | 0 | | extracted blocks |
 | Bit errors over the pattern, CAN FD data phase | 2 and 5 Mbit/s, Vcm 2.0, 2.5, 3.0 V | 0 | 0 | 0 | 0 | | extracted blocks |
-| IDLE width of a recessive run minus its bit times, 2 Mbit/s | shortest and longest run of the pattern, Vcm 2.0, 2.5, 3.0 V | -20.1 | -17.5 to -15.7 | -12.7 | -65 to 40 | ns | extracted blocks |
-| The same, 5 Mbit/s | as above | -20.9 | -18.3 to -13.8 | -11.5 | -45 to 15 | ns | extracted blocks |
+| IDLE width of a recessive run minus its bit times, 2 Mbit/s | shortest and longest run of the pattern, Vcm 2.0, 2.5, 3.0 V | -20.3 | -17.2 to -15.6 | -12.8 | -65 to 40 | ns | extracted blocks |
+| The same, 5 Mbit/s | as above | -20.9 | -18.2 to -13.9 | -11.4 | -45 to 15 | ns | extracted blocks |
 | Model against transistors, rising trip | Vcm 2.5 V | 0.0001 | 0.0004 | 0.0004 | 20 | mV | model |
 | False IDLE releases on an idle bus | 50 mV rms in 1 MHz | 9.3e-45 | 1.0e-44 | 1.2e-44 | printed | 1/s | model |
 | Model falling trip | Vcm 3.0 V | 0.6508 | 0.6510 | 0.6515 | 0.5 to 0.8 | V | model |
@@ -96,7 +96,7 @@ The supply and power-down rows are judged at one corner each, tt and ff_hot, as 
 
 Mismatch was run for the trip rows and for kird_bias's own row only. The delay, noise, supply and CAN FD figures are for the nominal devices of each corner. Every bench also ran at the two crossings of the corners (slow transistors with low resistors at -40 C and 1.98 V, fast transistors with high resistors at 125 C and 1.62 V) and met every row there (doc/crossings.md, `make crossings`).
 
-In a CAN FD data phase, IDLE's pulse for a recessive run is its length in bit times, less the assertion delay and plus the release delay. The release is the faster edge, so every run reads short, by 14 to 21 ns over the corners, whatever the rate. That lies inside the receiver bit symmetry that CAN FD transceivers give for 2 and 5 Mbit/s (-65 to +40 ns and -45 to +15 ns).
+In a CAN FD data phase, IDLE's pulse for a recessive run is its length in bit times, less the assertion delay and plus the release delay. The release is the faster edge, so every run reads short, by 11 to 21 ns over the corners, whatever the rate. That lies inside the receiver bit symmetry that CAN FD transceivers give for 2 and 5 Mbit/s (-65 to +40 ns and -45 to +15 ns).
 
 ## Typical curves
 
@@ -115,6 +115,8 @@ The small ringing after each IDLE edge comes from ngspice's trapezoidal integrat
 The noise is flicker-dominated below about 10 kHz, mostly from the decision stage's NMOS loads, and flattens at about 0.27 uV/√Hz. The model puts most of the flat part in the attenuator's resistors and the preamplifier's input pair.
 
 ![Wake-up from PD release](datasheet_wake.png)
+
+The wake bench releases PD onto a recessive bus four times: from the power-down of its operating point, and after pulses of 1, 3 and 10 us from the awake state. IDLE stays low until the wake timer's done, then follows the bus. Because power-down empties the reference's inner nodes, every release wakes within about 0.2 us of the others, and the release from the operating point is the slowest at tt. The bus then turns dominant during a fifth power-down, and IDLE stays low through that wake-up.
 
 ![Trips over mismatch](datasheet_mismatch.png)
 
@@ -146,10 +148,10 @@ All five analog blocks are drawn by the Magic scripts in layout/ and signed off 
 | Block | Size | Own row, worst (extracted) |
 |---|---|---|
 | kird_att | 287 x 89 um | falling trip of the attenuator alone, 0.6398 V (0.635 to 0.675) |
-| kird_bias | 43 x 41 um | unit current, mean ± 3σ of 30 samples, 0.290 to 0.809 uA (0.25 to 0.9) |
+| kird_bias | 43 x 41 um | unit current, mean ± 3σ of 30 samples, 0.303 to 0.796 uA (0.25 to 0.9) |
 | kird_pre | 121 x 22 um | gain 5.58 (at least 5) |
 | kird_dec | 34 x 19 um | hysteresis 1.39 mV (1 to 6) |
-| kird_pwr | 36 x 30 um | done after PD release, 1521 to 3546 ns at both supply ends (1500 to 3600) |
+| kird_pwr | 36 x 30 um | done after PD release, 1504 to 3546 ns at both supply ends (1500 to 3600) |
 
 ![kird_att](kird_att_layout.png)
 

@@ -142,3 +142,21 @@ vt first came down on metal 3 to a via 0.54 um from the MIM's bottom plate, whic
 ## Power bench: vbp carries the macro's mirrors
 
 The first timer bench biased kird_pwr from a kird_bias with a resistor load on vdda, and done came about 190 ns earlier than in the whole macro at ff_hot. In the macro vbp also carries the gates of the 16 tail units of kird_pre and kird_dec, which slow its settling after release. The bench now hangs those 16 units on vbp, with their 8 uA to ground, and a resistor takes the other 2 uA of the macro's load, so the block's done delay stays within about 10 ns of the macro's.
+
+## Bias: a release from the awake state did not kick
+
+The wake and start-up benches released PD only from the power-down of their operating point, where every node of kird_bias starts at 0 V. Released from the awake state, onto an idle bus at ss_cold and 1.62 V with all blocks extracted, IDLE came 4645, 5378 and 4138 ns after pulses of 1, 3 and 10 us, against 3568 ns from the operating point and a limit of 5000 ns (`signoff sim signoff/kird.toml wake --corner ss_cold` on the new bench). The start-up bench gave 2799, 3699 and 1547 ns after the same pulses, against 2000 ns.
+
+The node voltages of that run show why. At the end of a 3 us pulse vdda and vbp are at 0 V, but ng still holds 0.47 V and sense 0.61 V, because the diode-connected MN1 barely conducts below its threshold at -40 C. At release sense couples up to about 0.89 V, so kick stays below 0.07 V and the start device does nothing. The loop then pulls itself up on its own gain, and vbp creeps from 0.71 to 0.40 V over about 3 us. The timer, which a vbp unit charges, starts late by the same amount. From the operating point, kick reaches 1.57 V within 0.2 us of release. The 1864 ns of bias_start at ss_cold in the previous sign-off run was the same effect, since its bench released a 10 us pulse. With the reset below and the same wiring, the release after 10 us reads 695 ns there.
+
+Two NMOS of w 1 um and l 0.5 um, MRG and MRS, now pull ng and sense to vss while en_n is high. en_n comes from kird_ctrl on the always-on supply, so every power-down leaves the reference in the state of a cold start and kick fires at every release. They leak about 25 pA at ff_hot when off, against the 1.5 uA of the core. In the layout they sit in the lower start-up row beside MSA1, and en_n leaves on metal 3 at the top edge. The block's size is unchanged.
+
+With the reset, wake-up at ss_cold reads 3243, 3273 and 3302 ns after the three pulses and 3543 ns from the operating point, so the operating point's release is now the slowest. The start-up reads 683 to 697 ns at ss_cold and at most 697 ns over the three corners and both supply ends. The wake bench now simulates 58 us instead of 30 us, and the start-up bench 149 us instead of 136 us.
+
+## Start-up bench: the current falls before PD reaches half the supply
+
+The first version of the multi-release measurement ended each release's window at the next crossing of PD through half the supply. The reference current collapses a few nanoseconds before that, while PD is still rising, so the last sample of the window fell outside the settling band and tt at 1.98 V printed no figure. Each window now ends where PD rises through a tenth of the supply, and a test feeds a current that collapses inside a 10 ns PD edge.
+
+## Power timer: the fast end after the reset
+
+With the reset devices in kird_bias, vbp reaches its value sooner after release, and done at ff_hot and 1.62 V moved from 1521 to 1504 ns (`signoff run signoff/kird_pwr.toml`), inside the plan's 1.5 to 3.6 us by 4 ns. The slow end stays at 3546 ns. The corners spread the delay 2.36 : 1 against the window's 2.4 : 1, so a larger capacitor would push ss_cold past 3.6 us, and CT stays at 17.2 um square. The timer's row has no mismatch run, so a mismatch sample at ff_hot may fall below 1500 ns.
