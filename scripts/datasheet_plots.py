@@ -356,11 +356,6 @@ WAKE_RELEASES = (("wake_op_ns", "from op"), ("wake_1us_ns", "after 1 us"), ("wak
                  ("wake_10us_ns", "after 10 us"))
 
 
-def release_times(time, pd, vdd):
-    """Every fall of PD through half the supply."""
-    return [edge for edge, sense in measure.crossings(time, pd, vdd / 2) if sense < 0]
-
-
 def plot_wake(runs, doc):
     folders = bench_folders(runs, "wake", "wake")
     corners = sorted({corner_of(folder) for folder in folders})
@@ -374,7 +369,8 @@ def plot_wake(runs, doc):
         vdd = spice_number(run_params(folder)["vdd"])
         figures[folder.name] = wake
         dominant = crossing(data["time"], data["drive"], 1.0, rising=True)
-        releases = [edge for edge in release_times(data["time"], data["pd"], vdd) if edge < dominant]
+        releases = [edge for edge, sense in measure.crossings(data["time"], data["pd"], vdd / 2)
+                    if sense < 0 and edge < dominant]
         if len(releases) != len(WAKE_RELEASES):
             raise DataError(f"{folder}: {len(releases)} releases of PD before the bus turns dominant, "
                             f"expected {len(WAKE_RELEASES)}")

@@ -307,6 +307,47 @@ def test_fd_plot_needs_its_common_mode(tmp_path, capsys):
     assert "no pattern run at vcm 2.5" in capsys.readouterr().err
 
 
+def wake_run(runs, releases=(5e-6, 12e-6, 21e-6, 37e-6), delays=(2.4e-6, 2.2e-6, 2.25e-6, 2.3e-6)):
+    """A wake run at tt whose IDLE rises the given delay after each PD release, then a dominant bus from 45 us."""
+    folder = runs / "datasheet_wake/spec/wake/tt_vdd_1.8"
+    folder.mkdir(parents=True)
+    shutil.copy(TRIP / "cells.spice", folder / "cells.spice")
+    shutil.copy(TRIP / "run.sp", folder / "run.sp")
+    names = ("wake_op_ns", "wake_1us_ns", "wake_3us_ns", "wake_10us_ns")
+    (folder / "run.log").write_text("".join(f"{name} = {delay * 1e9:e}\n" for name, delay in zip(names, delays))
+                                    + f"wake_ns = {max(delays) * 1e9:e}\n")
+    time = np.arange(0, 58e-6, 50e-9)
+    awake = np.zeros_like(time, bool)
+    idle = np.zeros_like(time)
+    ends = (11e-6, 18e-6, 27e-6, 43e-6)
+    for release, delay, end in zip(releases, delays, ends):
+        awake |= (time >= release) & (time < end)
+        idle[(time >= release + delay) & (time < end)] = 1.8
+    awake |= time >= 48e-6
+    pd = np.where(awake, 0.0, 1.8)
+    drive = np.where(time >= 45e-6, 2.0, 0.0)
+    rows = np.column_stack([time, pd, idle, drive])
+    (folder / "wake.dat").write_text("time pd idle drive\n"
+                                     + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return folder
+
+
+def test_wake_plot_from_case(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    wake_run(runs)
+    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "wake"]) == 0
+    assert (tmp_path / "datasheet_wake.png").stat().st_size > 10_000
+    assert "tt_vdd_1.8: 2400" in capsys.readouterr().out
+
+
+def test_wake_plot_needs_every_release(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    wake_run(runs, releases=(5e-6, 12e-6, 21e-6, 43e-6))
+    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "wake"]) == 1
+    assert "3 releases of PD before the bus turns dominant, expected 4" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.png"))
+
+
 def test_unknown_plot():
     with pytest.raises(SystemExit):
         plots.main(["--no-sim", "bode"])
