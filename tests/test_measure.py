@@ -68,10 +68,15 @@ def test_pattern_other_bits_than_driven_fail():
         measure.pattern_errors(*can_waveforms(1e6, 100e-9), rate=1e6, bits="1" + measure.CAN_PATTERN[1:])
 
 
-def test_pattern_cli_prints_figures(tmp_path, capsys):
+def glitched_pattern(path):
+    """A 1 Mbit/s pattern file whose IDLE drops for 50 ns inside a recessive run."""
     time, drive, idle, supply = can_waveforms(1e6, 100e-9)
     idle[(time > 5.3e-6) & (time < 5.35e-6)] = 0.0
-    data = write(tmp_path / "pattern.txt", {"time": time, "v(drive)": drive, "v(idle)": idle, "v(supply)": supply})
+    return write(path, {"time": time, "v(drive)": drive, "v(idle)": idle, "v(supply)": supply})
+
+
+def test_pattern_cli_prints_figures(tmp_path, capsys):
+    data = glitched_pattern(tmp_path / "pattern.txt")
     assert measure.main(["pattern", str(data), "--rate", "1e6"]) == 0
     out = capsys.readouterr().out
     assert "wrong_bits = 0" in out and "extra_edges = 2" in out and "errors = 2" in out
@@ -182,9 +187,7 @@ def test_symmetry_cli_prints_shortest_and_longest(tmp_path, capsys):
 
 
 def test_symmetry_cli_glitch_gives_no_figure(tmp_path, capsys):
-    time, drive, idle, supply = can_waveforms(1e6, 100e-9)
-    idle[(time > 5.3e-6) & (time < 5.35e-6)] = 0.0
-    data = write(tmp_path / "pattern.txt", {"time": time, "v(drive)": drive, "v(idle)": idle, "v(supply)": supply})
+    data = glitched_pattern(tmp_path / "pattern.txt")
     assert measure.main(["pattern", str(data), "--rate", "1e6"]) == 0
     out = capsys.readouterr().out
     assert "no symmetry figure" in out and "symmetry_short_ns" not in out
