@@ -28,6 +28,12 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new))
 
 
+def write_columns(path, columns):
+    """A wrdata file with wr_singlescale and wr_vecnames: a header of names, then a row per time step."""
+    rows = np.column_stack(list(columns.values()))
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
 def write_sample(folder, rise, fall):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(f"No. of Data Rows : 3017\nrise_v              =  {rise:e}\n"
@@ -277,9 +283,8 @@ def fd_run(runs, errors=0):
     time = np.arange(0, len(bits) * period, 1e-9)
     drive = 2.0 * (1 - np.array([bits[int(t / period)] for t in time]))
     idle = 1.8 * np.array([bits[max(0, int((t - 80e-9) / period))] for t in time])
-    rows = np.column_stack([time, drive, idle, np.full_like(time, 1.8)])
-    (folder / "pattern.txt").write_text("time v(drive) v(idle) supply\n"
-                                        + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    write_columns(folder / "pattern.txt", {"time": time, "v(drive)": drive, "v(idle)": idle,
+                                           "supply": np.full_like(time, 1.8)})
     return folder
 
 
@@ -326,9 +331,7 @@ def wake_run(runs, releases=(5e-6, 12e-6, 21e-6, 37e-6), delays=(2.4e-6, 2.2e-6,
     awake |= time >= 48e-6
     pd = np.where(awake, 0.0, 1.8)
     drive = np.where(time >= 45e-6, 2.0, 0.0)
-    rows = np.column_stack([time, pd, idle, drive])
-    (folder / "wake.dat").write_text("time pd idle drive\n"
-                                     + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    write_columns(folder / "wake.dat", {"time": time, "pd": pd, "idle": idle, "drive": drive})
     return folder
 
 
