@@ -271,8 +271,8 @@ stack $sense_x $sense_y
 lassign [terminal MKP left] kick_x y
 stack $kick_x $pmos_y
 
-# sd1 and sa join neighbouring strips, sd2 drops from MSD2 to MSD3 on the right
-foreach {left right y} [list MSD1 MSD2 $start_high MSA2 MSA1 $start_low] {
+# sd1, sa, sense and the reset's vss join neighbouring strips, sd2 drops from MSD2 to MSD3 on the right
+foreach {left right y} [list MSD1 MSD2 $start_high MSA2 MSA1 $start_low MSA1 MRS $start_low MRS MRG $start_low] {
     lassign [terminal $left right] x1 y1
     lassign [terminal $right left] x2 y2
     hbar m1 $y $x1 $x2 $strip_width
@@ -281,21 +281,13 @@ lassign [terminal MSD2 right] x y
 vbar m1 $x [expr {$start_low - 0.5}] [expr {$start_high + 0.5}] $strip_width
 
 # vss
-foreach device {MKN MSD3} {
-    lassign [terminal $device left] x y
+foreach {device side} {MKN left MSD3 left MRS right MRG left} {
+    lassign [terminal $device $side] x y
     vbar m1 $x $rail_y(3) [expr {$start_low + 0.5}] $strip_width
 }
 
-# Power-down reset: MRS shares sense with MSA1's strip, both sources go to the rail below,
-# MRG's drain takes the ng track, and en_n leaves both gates on a metal 3 riser to the top edge
-lassign [terminal MSA1 right] x1 y
-lassign [terminal MRS left] x2 y
-hbar m1 $start_low $x1 $x2 $strip_width
-lassign [terminal MRS right] x1 y
-lassign [terminal MRG left] x2 y
-hbar m1 $start_low $x1 $x2 $strip_width
-vbar m1 $x1 $rail_y(3) [expr {$start_low + 0.5}] $strip_width
-vbar m1 $x2 $rail_y(3) [expr {$start_low + 0.5}] $strip_width
+# Power-down reset: MRG's drain takes the ng track, and en_n leaves both gates on a metal 3
+# riser to the top edge
 lassign [terminal MRS gate] x1 gate_y
 lassign [terminal MRG gate] x2 gate_y
 hbar m1 $gate_y $x1 $x2 $strip_width
