@@ -7,10 +7,10 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 # xschem needs a writable ~/.xschem, and runs started together share the undo store unless it is kept in memory
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
-XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
+XSCHEM := HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC)
 
-.PHONY: all netlists ctrl layout layout-pictures datasheet requirements demo test crossings clean
-all: netlists ctrl layout
+.PHONY: all netlists ctrl layout views layout-pictures datasheet requirements demo test crossings clean
+all: netlists ctrl layout views
 
 # Python packages for the measurement scripts, the model and the tests, in a virtual
 # environment of the build: a distribution's python3 refuses pip outside one. Its bin
@@ -44,8 +44,9 @@ crossings: requirements all
 	signoff sim benches/crossings/kird_dec.toml dec $(CROSSINGS)
 	signoff sim benches/crossings/kird_bias.toml bias $(CROSSINGS)
 	signoff sim benches/crossings/kird_pwr.toml pwr $(CROSSINGS)
+	signoff sim benches/crossings/kird_macro.toml delay $(CROSSINGS)
 
-# Datasheet plots in doc/ from their own signoff sim runs at tt (and ss_cold), about 6 minutes; outside CI
+# Datasheet plots in doc/ from their own signoff sim runs at tt (and ss_cold), about 13 minutes; outside CI
 datasheet: requirements all
 	python3 scripts/datasheet_plots.py
 
@@ -58,15 +59,24 @@ build/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	@rm -f build/xschem/$*.raw.spice
 
-# Layouts: each Magic script draws its block from the kit's device generators
+# Layouts: each Magic script draws its block from the kit's device generators, and
+# layout/kird.tcl places the blocks and the routed kird_ctrl as the macro
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := kird_att kird_bias kird_pre kird_dec kird_pwr
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/kird.gds
+
+# The integrator's LEF abstract of the macro, pins and obstructions
+views: build/layout/kird.lef
+build/layout/kird.lef: build/layout/kird.gds layout/kird_lef.tcl
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/kird_lef.tcl > kird_lef.log 2>&1 < /dev/null \
+		|| { tail -20 kird_lef.log; exit 1; }
+	@test -f $@ || { tail -20 build/layout/kird_lef.log; echo "layout/kird_lef.tcl wrote no $@"; exit 1; }
 
 # PNGs of the layouts in doc/, with the Python that has the klayout module
 PYTHON_EXE ?= python3
 layout-pictures: layout
-	$(PYTHON_EXE) scripts/layout_png.py $(DRAWN)
+	$(PYTHON_EXE) scripts/layout_png.py $(DRAWN) kird
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -81,19 +91,26 @@ FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/kird_ctrl/base
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+# The flow's own copy of the cell layouts is older than the kit's, and its buf_16 fails
+# Magic's licon.8a, so the routed GDS takes the cells from the kit.
+KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 ctrl: $(FLOW_WORK)/kird_ctrl.spice
 
 $(FLOW_RESULTS)/6_final.odb: rtl/kird_ctrl.sv flow/config.mk flow/kird_ctrl.sdc
 	rm -rf $(addprefix $(FLOW_WORK)/,logs objects reports results)
 	@mkdir -p $(FLOW_WORK)
 	TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) \
-		DESIGN_CONFIG=flow/config.mk finish > $(FLOW_WORK)/flow.log 2>&1 \
+		DESIGN_CONFIG=flow/config.mk GDS_FILES=$(KIT_GDS) finish > $(FLOW_WORK)/flow.log 2>&1 \
 		|| { tail -30 $(FLOW_WORK)/flow.log; echo "the flow failed, see $(FLOW_WORK)/flow.log"; exit 1; }
+
+# The macro reads the routed GDS, which the flow's last stage writes with its database
+$(FLOW_RESULTS)/6_final.gds: $(FLOW_RESULTS)/6_final.odb ;
+build/layout/kird.gds: $(DRAWN:%=build/layout/%.gds) $(FLOW_RESULTS)/6_final.gds layout/draw.tcl
 
 # spice/kird.spice wires the subcircuit by this port order
 CTRL_PORTS := .SUBCKT kird_ctrl done en en_n idle idle_raw pd VSS VDD
-$(FLOW_WORK)/kird_ctrl.spice: $(FLOW_RESULTS)/6_final.odb scripts/flow_cdl.tcl
-	FLOW_RESULTS=$(FLOW_RESULTS) KIT_SPICE=$(KIT_SPICE) OUT=$@ openroad -no_init -no_splash -exit -threads 1 scripts/flow_cdl.tcl > $(FLOW_WORK)/cdl.log 2>&1 \
+$(FLOW_WORK)/kird_ctrl.spice: $(FLOW_RESULTS)/6_final.odb flow/flow_cdl.tcl
+	FLOW_RESULTS=$(FLOW_RESULTS) KIT_SPICE=$(KIT_SPICE) OUT=$@ openroad -no_init -no_splash -exit -threads 1 flow/flow_cdl.tcl > $(FLOW_WORK)/cdl.log 2>&1 \
 		|| { cat $(FLOW_WORK)/cdl.log; exit 1; }
 	@grep -qxF '$(CTRL_PORTS)' $@ || { echo "$@ does not begin with '$(CTRL_PORTS)'"; rm -f $@; exit 1; }
 

@@ -18,6 +18,13 @@ let dom_ns = dominant*1e9
 let rec_ns = recessive*1e9
 print dom_ns rec_ns
 
+* the slower of the two, for the macro's own row
+let delay_ns = dom_ns
+if rec_ns > dom_ns
+  let delay_ns = rec_ns
+end
+print delay_ns
+
 * 400 ns around each step on a 1 ns grid for the datasheet plots
 set wr_singlescale
 set wr_vecnames

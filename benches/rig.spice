@@ -6,10 +6,6 @@ rpd pd_drive pd 1k
 
 xkird canh canl vref pd idle vdd 0 kird
 
-* wire loads on the nets between the blocks, until the macro is drawn
-.include ../spice/kird_wire_loads.spice
-xwires xkird.vref_sw xkird.vbp xkird.idle_raw xkird.done xkird.en xkird.en_n xkird.vdda 0 kird_wire_loads
-
 * IDLE load on a supply of its own, so that its current stays out of the macro's
 vvload vdd_load 0 {vdd}
 xload idle 0 0 vdd_load vdd_load idle_n sky130_fd_sc_hd__inv_4

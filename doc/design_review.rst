@@ -10,7 +10,8 @@ circuit added cases 11 to 14. A reading of the drawn core, the model and the
 logic, and of the plan's sections beyond the specification (the whole macro
 drawn, and a low-power mode), added cases 15 to 19. A reading of the drawn
 reference and power blocks, driven by stimuli that the benches did not use,
-added case 20.
+added case 20. From case 15 on, the numbers run one ahead of the review's own,
+so case 16 is its finding 15.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +56,7 @@ added case 20.
      - blocks the flow rows
      - A virtual clock with input and output delays that leave the logic its
        5 ns, and no clock tree synthesis.
-     - flow_setup, flow_hold and flow_violations (flow/, scripts/flow_check.tcl)
+     - flow_setup, flow_hold and flow_violations (flow/, flow/flow_check.tcl)
    * - 5
      - The wake timer's extremes sit at supply crossings. With a
        strong-inversion reference the charging current spreads 3.4 : 1 and the
@@ -163,12 +164,14 @@ added case 20.
        inside the kird subcircuit. LVS refuses ideal elements, so the drawn
        macro could not match it.
      - blocks the macro's LVS
-     - The loads moved, with the same values and nets, to the subcircuit
-       kird_wire_loads in spice/kird_wire_loads.spice, which the bench fixture
-       benches/rig.spice instantiates beside kird on its inner nets. They go
-       once the macro is drawn.
-     - every row of signoff/kird.toml; the macro's own LVS is open
-       (signoff/pending, kird_macro)
+     - The loads moved, with the same values and nets, to a subcircuit of
+       their own that only the bench fixture instantiated. Once the macro was
+       drawn (layout/kird.tcl) they went, with their subcircuit, and every
+       port of kird got a pin on metal at the edge. Every row of
+       signoff/kird.toml now simulates the extracted macro.
+     - LVS of the whole macro against spice/kird.spice, the leaves' netlists
+       and the routed kird_ctrl, in ``signoff run signoff/kird_macro.toml``
+       (matched), and its planted open net open_vbp
    * - 17
      - A clean clone took 1557 s in CI on 8 cores. The 180 trip runs took 57%
        of the simulated time and the 18 pattern runs 24%, and every row that

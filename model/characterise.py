@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -49,16 +50,18 @@ class Corner:
         for path in (self.header, self.netlist, library / "sky130_fd_sc_hd.spice", CTRL_NETLIST):
             if not path.is_file():
                 raise SystemExit(f"model: {path} is missing")
+        # The runs of the whole chain take the extracted macro, the blocks alone their own extractions
+        if not re.search(r"^\.subckt\s+kird\s", self.netlist.read_text(), re.IGNORECASE | re.MULTILINE):
+            raise SystemExit(f"model: {self.netlist} holds no extracted kird; list kird in the bench's cells")
 
     def includes(self):
         return "".join(f".include {path}\n" for path in [self.header, self.netlist] + self.cells)
 
 
 def preamble(corner, title):
-    """Models, cells and the macro on its bus, driven by the deck's vdrive."""
+    """Models, cells and the extracted macro on its bus, driven by the deck's vdrive."""
     return f"""{title}
-{corner.includes()}.include {ROOT / 'spice/kird.spice'}
-.include {ROOT / 'benches/rig.spice'}
+{corner.includes()}.include {ROOT / 'benches/rig.spice'}
 .include {ROOT / 'benches/bus_drive.spice'}
 .param vcm={BUS_COMMON_MODE}
 vvdd vdd 0 {{vdd}}

@@ -131,8 +131,11 @@ def read_data(path, names):
 
 
 def run_view(folder):
-    """Which of the drawn blocks a run simulated on its extracted netlist, from its cells.spice."""
+    """The extracted macro, or which of the drawn blocks a run simulated on its extracted netlist,
+    from its cells.spice."""
     text = read_text(Path(folder) / "cells.spice")
+    if re.search(r"^\* kird, extracted\b", text, re.M) and re.search(r"^\.subckt kird\s", text, re.M):
+        return "extracted macro"
     extracted = []
     for cell in DRAWN:
         if not re.search(rf"^\.subckt {cell}\s", text, re.M):

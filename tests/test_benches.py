@@ -50,6 +50,10 @@ CANL_OPEN = drop_lines(STANDIN, "rtl ", "rbl ").replace("5*V(tapl)", "0")
 # the copy's latch 0.3 V off balance whatever its input, so the noise bench finds no balance point
 UNBALANCED = replace_line(STANDIN, "bxa ", "bxa vss xa I = 80u + 5u*(V(inp) - V(inn))")
 
+# both trips twice as high, so that the dominant delay becomes the longer one
+HIGH_TRIPS = replace_line(STANDIN, "bthreshold ",
+                          "bthreshold threshold VSS V = V(VREF)*(V(decision_far) > 0.5 ? 1.25 : 1.0)")
+
 # An expression that overflows at 25 us makes ngspice give up the transient there.
 CUT = insert_before_ends(STANDIN, "babort abort VSS V = time > 25u ? 1e300*1e300 : 0")
 
@@ -91,6 +95,7 @@ CASES = {
     "trip_stuck": ("trip", STUCK),
     "delay": ("delay", STANDIN),
     "delay_stuck": ("delay", STUCK),
+    "delay_high_trips": ("delay", HIGH_TRIPS),
     "noise": ("noise", STANDIN),
     "noise_unbalanced": ("noise", UNBALANCED),
     "supply": ("supply", STANDIN),
@@ -194,6 +199,7 @@ trip = bench_run("trip")
 trip_stuck = bench_run("trip_stuck")
 delay = bench_run("delay")
 delay_stuck = bench_run("delay_stuck")
+delay_high_trips = bench_run("delay_high_trips")
 noise = bench_run("noise")
 noise_unbalanced = bench_run("noise_unbalanced")
 supply = bench_run("supply")
@@ -256,11 +262,21 @@ def test_delay(delay):
     recessive = 100 + (2 - FALL_TRIP / AT_PINS) / 0.1 - 10  # 103.9982 ns
     assert delay.figures["dom_ns"] == pytest.approx([dominant], rel=1e-4)
     assert delay.figures["rec_ns"] == pytest.approx([recessive], rel=1e-4)
+    assert delay.figures["delay_ns"] == pytest.approx([recessive], rel=1e-4)
+
+
+def test_delay_takes_the_slower_step(delay_high_trips):
+    assert_clean(delay_high_trips)
+    dominant = 100 + 2 * RISE_TRIP / AT_PINS / 0.1 - 10  # 105.0045 ns
+    recessive = 100 + (2 - 2 * FALL_TRIP / AT_PINS) / 0.1 - 10  # 97.9964 ns
+    assert delay_high_trips.figures["dom_ns"] == pytest.approx([dominant], rel=1e-4)
+    assert delay_high_trips.figures["rec_ns"] == pytest.approx([recessive], rel=1e-4)
+    assert delay_high_trips.figures["delay_ns"] == pytest.approx([dominant], rel=1e-4)
 
 
 def test_delay_without_switching(delay_stuck):
     assert {"dominant", "recessive"} <= delay_stuck.failed
-    assert not {"dom_ns", "rec_ns"} & set(delay_stuck.figures)
+    assert not {"dom_ns", "rec_ns", "delay_ns"} & set(delay_stuck.figures)
 
 
 # noise

@@ -138,6 +138,17 @@ def test_run_view(tmp_path):
     assert plots.run_view(folder) == "schematic"
 
 
+def test_run_view_macro(tmp_path):
+    folder = copy(TRIP, tmp_path / "tt")
+    macro = "* kird, extracted by Magic\n.subckt kird CANH CANL VREF PD IDLE VDD VSS\n.ends kird\n"
+    (folder / "cells.spice").write_text("* The cells of bench trip\n" + macro)
+    assert plots.run_view(folder) == "extracted macro"
+    # the top level from its schematic, with no extracted blocks beside it, is no known view
+    (folder / "cells.spice").write_text(macro.replace("* kird, extracted by Magic", "* kird"))
+    with pytest.raises(plots.DataError, match="no kird_att"):
+        plots.run_view(folder)
+
+
 def test_run_view_missing_cell(tmp_path):
     folder = copy(TRIP, tmp_path / "tt")
     edit(folder / "cells.spice", ".subckt kird_dec", ".subckt kird_other")

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "flow"))
 import flow_figures  # noqa: E402
 from flow_figures import FlowReportError  # noqa: E402
 

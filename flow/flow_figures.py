@@ -119,7 +119,7 @@ def run_check(results, log_path):
     environment.setdefault("FLOW_HOME", "/opt/orfs/flow")
     with open(log_path, "w") as log:
         status = subprocess.run(
-            ["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", "scripts/flow_check.tcl"],
+            ["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", "flow/flow_check.tcl"],
             stdout=log, stderr=subprocess.STDOUT, env=environment)
     if status.returncode != 0:
         raise FlowReportError(f"openroad exited with {status.returncode}, see {log_path}")

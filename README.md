@@ -21,7 +21,9 @@ The attenuator brings both lines down by 0.178 and adds the trip offset as a cur
 
 ## Layout
 
-All five analog blocks are drawn by Magic Tcl scripts in layout/, which place the PDK's generated devices and draw every wire themselves, with the shared drawing procedures in layout/draw.tcl. `make layout` writes their GDS to build/layout. Each block has its own sign-off configuration (signoff/kird_att.toml, kird_bias.toml, kird_pre.toml, kird_dec.toml, kird_pwr.toml) with DRC, LVS and one row of its own on the extracted netlist, and the macro's configuration simulates the same extracted netlists. The blocks are not yet placed together as one macro layout.
+The macro is 320 x 218 um. layout/kird.tcl assembles it in Magic from the five drawn blocks and the routed kird_ctrl, and draws every net between them itself, in straight runs on metal 2 and 3, with VDD, vdda and VSS as straps on metal 4. The attenuator lies along the bottom edge, and CANH and CANL leave its pads on metal 3, straight down over its array to the bottom edge. The preamplifier sits above the attenuator's taps, which rise as a pair between two vss shields into its right edge, and the decision stage lies to its right. kird_pwr and kird_bias (turned by 180 degrees, so that vbp, en_n and vdda face the channel) sit on the far side, with VDD and VREF on the left edge, and kird_ctrl sits in the top-right corner, away from the taps, with PD on the top edge and IDLE on the right. vref_sw leaves the attenuator's bottom edge and reaches kird_pwr along the left edge and the decision stage over the array, past the end of the tap tracks, so that neither branch crosses taph or tapl. doc/kird_layout.png shows the whole macro.
+
+Each block is drawn by its own Magic Tcl script in layout/, which places the PDK's generated devices and draws every wire, with the shared drawing procedures in layout/draw.tcl. `make layout` writes the blocks' GDS and the macro's to build/layout. Each block has its own sign-off configuration (signoff/kird_att.toml, kird_bias.toml, kird_pre.toml, kird_dec.toml, kird_pwr.toml) with DRC, LVS and one row of its own on its extracted netlist. signoff/kird_macro.toml holds the macro's DRC, its LVS against spice/kird.spice with the leaves' netlists and the routed kird_ctrl, the check of its LEF and a row of its own, and signoff/kird.toml simulates the extracted macro in every row. Its planted fault open_vbp leaves the vbp run into the decision stage out of layout/kird.tcl, and the macro's LVS catches it. The attenuator's pads and tap tracks move with its unit count, so the script takes their positions from the attenuator's labels.
 
 | Block | Size | Matching and placement | Own row | Worst (extracted) |
 |---|---|---|---|---|
@@ -31,34 +33,61 @@ All five analog blocks are drawn by Magic Tcl scripts in layout/, which place th
 | kird_dec | 34 x 19 um | input pair ABBA with end dummies; diode, cross-coupled and output loads common-centroid in two mirrored rows | hysteresis at its input, 1 to 6 mV | 1.39 mV (ff_hot) |
 | kird_pwr | 36 x 30 um | header in its own vdd well at the vdd and vdda edge with a 4 um vdda strap, the VREF switch in its own vref well below it, the timer's MIM capacitor with no device under it | done after PD release, 1500 to 3600 ns at both supply ends | 1504 ns (ff_hot, 1.62 V) and 3546 ns (ss_cold, 1.98 V) |
 
-The block rows come from `signoff run signoff/kird_BLOCK.toml`, which passes for all five. Pictures of the layouts are in doc/ (kird_att_layout.png and so on), written by scripts/layout_png.py through `make layout-pictures`.
+| kird (macro) | 320 x 218 um | the blocks placed as above, with the routed kird_ctrl read from the flow's GDS | slower of the two delays of the delay bench, at most 150 ns, Vcm 2.0 and 3.0 V | 88.15 ns (ss_cold, Vcm 3.0 V) |
+
+The block rows come from `signoff run signoff/kird_BLOCK.toml`, which passes for all five, and the macro's from `signoff run signoff/kird_macro.toml`, which passes too. Pictures of the layouts are in doc/ (kird_layout.png, kird_att_layout.png and so on), written by scripts/layout_png.py through `make layout-pictures`.
+
+### The macro for an integrator
+
+| Pin | Layer | Side | Position (um, from the lower left corner) |
+|---|---|---|---|
+| CANH | met3 | bottom | x 186.36 to 186.66 |
+| CANL | met3 | bottom | x 187.84 to 188.14 |
+| VREF | met3 | left | y 180.8 to 181.2 |
+| PD | met3 | top | x 259.35 to 259.65 |
+| IDLE | met3 | right | y 183.31 to 183.61 |
+| VDD | met4 | left | y 198.6 to 217.5, the end of the VDD strap along the top edge |
+| VSS | met4 | bottom | x 0 to 167.63, y 0 to 8.9, the left part of the VSS strap along the bottom edge |
+
+| View | File | Made by |
+|---|---|---|
+| GDS | build/layout/kird.gds | `make layout` (layout/kird.tcl) |
+| LEF abstract, pins and obstructions | build/layout/kird.lef | `make views` (layout/kird_lef.tcl, Magic's `lef write -hide -pinonly`) |
+| Extracted netlist | build/extracted/kird.spice | `signoff extract signoff/kird_macro.toml kird` (Magic, capacitance only) |
+| SPICE subcircuit | spice/kird.spice, with the netlists in build/xschem and build/flow | `make netlists ctrl` |
+| Verilog black box | views/kird.v | written by hand |
+| xschem symbol | xschem/kird.sym | written by hand |
+
+GDS, LEF and the extracted netlist are built, never committed. The LEF blocks the cell on every layer up to metal 4, and metal 5 over kird_ctrl's supply straps (x 267.1 to 306.6, y 178.2 to 193.4), so a router can cross the macro on metal 5 elsewhere.
+
+views/kird.v declares every pin with its direction, and VDD and VSS only under USE_POWER_PINS, for a digital flow that places the macro as a black box (it elaborates in Icarus). It is not a model: it has no behaviour and no timing, IDLE stays undriven in a logic simulation, and there is no Liberty view. xschem/kird.sym is a primitive symbol that netlists as a call of the subcircuit kird with its ports in the order of spice/kird.spice (tests/cases/kird_sym_test.sch shows it), so the level above must include spice/kird.spice or the extracted netlist. xschem finds it when the project's xschem/ is on XSCHEM_USER_LIBRARY_PATH.
 
 ## Results
 
-The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md) that `make test` makes, which ended SIGNOFF PASS. All five analog blocks are simulated on their extracted netlists (Magic, capacitance only), the routed kird_ctrl on its write_cdl netlist with the kit cells' transistors, and the nets between the blocks carry estimated wire loads (spice/kird_wire_loads.spice), because the macro is not drawn as a whole yet. The column View reads "extracted blocks" for that reason, and signoff labels these rows "on the schematic". Each row is judged at tt, ss_cold (ss, res high, 1.62 V, -40 C) and ff_hot (ff, res low, 1.98 V, 125 C) unless it names fewer corners, and the trip rows over 30 fixed-seed mismatch samples at both ends of the common-mode range. The noise rows take the bus-referred noise of the whole chain up to the decision stage's latch (benches/noise.spice). doc/datasheet.md gives the same figures as min, typical and max, with the plots.
+The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md) that `make test` makes, which ended SIGNOFF PASS. Every transistor row simulates the extracted macro: Magic's extraction of the whole layout of kird (capacitance only), with the five blocks, the routed kird_ctrl and the wiring between them as drawn. IDLE's load in the benches, the kit's inv_4, is simulated on the kit's layout of the cell too. The column View reads "extracted macro" for those rows. Each row is judged at tt, ss_cold (ss, res high, 1.62 V, -40 C) and ff_hot (ff, res low, 1.98 V, 125 C) unless it names fewer corners, and the trip rows over 30 fixed-seed mismatch samples at both ends of the common-mode range. The noise rows take the bus-referred noise of the whole chain up to the decision stage's latch (benches/noise.spice), on copies of the three blocks of the chain, each on its own extraction, biased from the extracted macro. doc/datasheet.md gives the same figures as min, typical and max, with the plots.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| Rising trip (IDLE releases), mean ± 3σ of 30 samples | ≥ 0.6 and ≤ 0.9 V | 0.7897 V | ss_cold vcm=3.0 | extracted blocks | met |
-| Falling trip (IDLE asserts), mean ± 3σ of 30 samples | ≥ 0.5 and ≤ 0.8 V | 0.6852 V | ss_cold vcm=3.0 | extracted blocks | met |
-| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 98.36 mV | ff_hot vcm=2.0 | extracted blocks | met |
-| Bus-referred noise, 10 Hz to 1 MHz | ≤ 500 uV | 287.2 uV | ss_cold temp=125 | extracted blocks | met |
-| Bus-referred noise (stretch) | ≤ 300 uV | 287.2 uV | ss_cold temp=125 | extracted blocks | met, stretch |
-| Delay, 0 to 2 V step to IDLE release | ≤ 150 ns | 66.0 ns | ss_cold vcm=3.0 | extracted blocks | met |
-| Delay, 2 to 0 V step to IDLE assertion | ≤ 150 ns | 86.1 ns | ss_cold vcm=3.0 | extracted blocks | met |
-| Active supply current | ≤ 40 uA | 11.95 uA | tt | extracted blocks | met |
-| Power-down supply current | ≤ 1000 nA | 22.1 nA | ff_hot | extracted blocks | met |
-| Power-down supply current (stretch) | ≤ 200 nA | 22.1 nA | ff_hot | extracted blocks | met, stretch |
-| Wake-up to a valid IDLE, slowest of four releases | ≤ 5000 ns | 3543 ns | ss_cold vdd=1.98 | extracted blocks | met |
-| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0069 % | ff_hot vdd=1.62 | extracted blocks | met |
-| Reference start-up from PD release, slowest of three releases | ≤ 2000 ns | 697 ns | ss_cold | extracted blocks | met |
-| Input resistance of each line | ≥ 100 kOhm | 153.2 kOhm | ff_hot temp=-40 | extracted blocks | met |
-| Tap voltage with both lines at 5 V | ≤ 1.62 V | 1.022 V | ss_cold | extracted blocks | met |
-| CAN pattern errors, typical corner | ≤ 0 | 0 | tt, both rates, every common mode | extracted blocks | met |
-| CAN pattern errors, every corner | ≤ 0 | 0 | every corner, rate and common mode | extracted blocks | met |
-| CAN FD pattern errors, 2 and 5 Mbit/s (project row) | ≤ 0 | 0 | every corner, rate and common mode | extracted blocks | met |
-| Recessive width less its bit times, 2 Mbit/s, shortest and longest run (project rows) | ≥ -65 and ≤ 40 ns | -20.26 to -12.81 ns | ss_cold and ff_hot | extracted blocks | met |
-| The same, 5 Mbit/s (project rows) | ≥ -45 and ≤ 15 ns | -20.87 to -11.35 ns | ss_cold and ff_hot | extracted blocks | met |
+| Rising trip (IDLE releases), mean ± 3σ of 30 samples | ≥ 0.6 and ≤ 0.9 V | 0.7932 V | ss_cold vcm=3.0 | extracted macro | met |
+| Falling trip (IDLE asserts), mean ± 3σ of 30 samples | ≥ 0.5 and ≤ 0.8 V | 0.6856 V | ss_cold vcm=3.0 | extracted macro | met |
+| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 97.85 mV | ff_hot vcm=2.0 | extracted macro | met |
+| Bus-referred noise, 10 Hz to 1 MHz | ≤ 500 uV | 287.2 uV | ss_cold temp=125 | extracted macro | met |
+| Bus-referred noise (stretch) | ≤ 300 uV | 287.2 uV | ss_cold temp=125 | extracted macro | met, stretch |
+| Delay, 0 to 2 V step to IDLE release | ≤ 150 ns | 68.0 ns | ss_cold vcm=3.0 | extracted macro | met |
+| Delay, 2 to 0 V step to IDLE assertion | ≤ 150 ns | 88.2 ns | ss_cold vcm=3.0 | extracted macro | met |
+| Active supply current | ≤ 40 uA | 11.96 uA | tt | extracted macro | met |
+| Power-down supply current | ≤ 1000 nA | 22.2 nA | ff_hot | extracted macro | met |
+| Power-down supply current (stretch) | ≤ 200 nA | 22.2 nA | ff_hot | extracted macro | met, stretch |
+| Wake-up to a valid IDLE, slowest of four releases | ≤ 5000 ns | 3532 ns | ss_cold vdd=1.62 | extracted macro | met |
+| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0084 % | ff_hot vdd=1.62 | extracted macro | met |
+| Reference start-up from PD release, slowest of three releases | ≤ 2000 ns | 691 ns | ss_cold | extracted macro | met |
+| Input resistance of each line | ≥ 100 kOhm | 153.2 kOhm | ff_hot temp=-40 | extracted macro | met |
+| Tap voltage with both lines at 5 V | ≤ 1.62 V | 1.022 V | ss_cold | extracted macro | met |
+| CAN pattern errors, typical corner | ≤ 0 | 0 | tt, both rates, every common mode | extracted macro | met |
+| CAN pattern errors, every corner | ≤ 0 | 0 | every corner, rate and common mode | extracted macro | met |
+| CAN FD pattern errors, 2 and 5 Mbit/s (project row) | ≤ 0 | 0 | every corner, rate and common mode | extracted macro | met |
+| Recessive width less its bit times, 2 Mbit/s, shortest and longest run (project rows) | ≥ -65 and ≤ 40 ns | -20.43 to -13.01 ns | ss_cold and ff_hot | extracted macro | met |
+| The same, 5 Mbit/s (project rows) | ≥ -45 and ≤ 15 ns | -21.53 to -11.65 ns | ss_cold and ff_hot | extracted macro | met |
 | Model against transistors, rising trip | ≤ 20 mV | 0.0004 mV | tt | model | met |
 | False-toggle rate (stretch) | printed only | 1.2e-44 per s | ff_hot | model | printed |
 | Model's falling trip at Vcm 3.0 V (project row) | ≥ 0.5 and ≤ 0.8 V | 0.6508 to 0.6515 V | every corner | model | met |
@@ -70,19 +99,19 @@ The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md)
 
 The wake bench releases PD onto a recessive bus from the power-down of its operating point and after pulses of 1, 3 and 10 us from the awake state, and the start-up bench after the same three pulses. Each figure is the slowest of its releases, because kird_bias must start from whatever state a power-down leaves it in. While PD is high, en_n empties its diode node and the start-up's sense node, so every release starts the reference as a cold start does.
 
-The supply and power-down rows are judged at one corner each, as the specification states them. Both benches were also run at all three corners with `signoff sim signoff/kird.toml supply powerdown --corner tt,ss_cold,ff_hot` (extracted blocks):
+The supply and power-down rows are judged at one corner each, as the specification states them. Both benches were also run at all three corners with `signoff sim signoff/kird.toml supply powerdown --corner tt,ss_cold,ff_hot` (extracted macro):
 
 | Corner | Active supply current, recessive / dominant / 1 Mbit/s pattern | Power-down supply current |
 |---|---|---|
-| tt | 11.95 / 9.96 / 11.09 uA | 0.14 nA |
-| ss_cold | 8.25 / 6.91 / 7.68 uA | 0.09 nA |
-| ff_hot | 18.54 / 15.31 / 17.19 uA | 22.1 nA |
+| tt | 11.96 / 9.96 / 11.10 uA | 0.13 nA |
+| ss_cold | 8.25 / 6.91 / 7.69 uA | 0.09 nA |
+| ff_hot | 18.54 / 15.31 / 17.32 uA | 22.2 nA |
 
-The benches at the crossings of the corners (slow transistors with low resistors, fast transistors with high resistors), with the trips over mismatch, are in doc/crossings.md.
+The benches at the crossings of the corners (slow transistors with low resistors, fast transistors with high resistors), with the trips over mismatch, are in doc/crossings.md. They ran on the extracted blocks before the macro was drawn, and on the extracted macro only the delay bench ran there.
 
 ## Model and logic
 
-model/kird_model.py computes the trips, hysteresis, delays and noise from block parameters, and the command bench `model` (model/characterise.py) measures those parameters on the same extracted blocks at each corner, runs one whole-chain ramp of its own and prints the model's rising trip against it. The planted fault extra_rt_canl_model (one extra Rt unit on CANL) moves the model's falling trip at 3.0 V of common mode to about 0.33 V, outside the specification's window.
+model/kird_model.py computes the trips, hysteresis, delays and noise from block parameters, and the command bench `model` (model/characterise.py) measures those parameters at each corner on each block alone, on the block's own extraction. It reads vref_sw and the vhys levels from the extracted macro, runs one whole-chain ramp of its own on the extracted macro and prints the model's rising trip against it. The planted fault extra_rt_canl_model (one extra Rt unit on CANL) moves the model's falling trip at 3.0 V of common mode to about 0.33 V, outside the specification's window.
 
 kird_ctrl (rtl/kird_ctrl.sv) goes through the kit's stock OpenROAD flow (flow/config.mk, sky130hd, a virtual clock with 5 ns left for the logic, no clock tree, slow and fast corners with a 5% derate), and spice/kird.spice simulates the routed netlist that write_cdl writes. tests/ctrl_tb.sv checks every input combination and a reset with unknown inputs, on the RTL and on the routed netlist.
 
@@ -98,7 +127,7 @@ kird_ctrl (rtl/kird_ctrl.sv) goes through the kit's stock OpenROAD flow (flow/co
 
 ## Getting started
 
-Two commands set up a fresh machine. The first builds the leaf netlists, the control logic through the OpenROAD flow and the layouts, and runs the 20-bit CAN pattern at the typical corner at every data rate (83.33 kbit/s to 5 Mbit/s) and common mode, printing its bit errors and recessive widths:
+Two commands set up a fresh machine. The first builds the leaf netlists, the control logic through the OpenROAD flow, the layouts of the blocks and of the macro and the macro's LEF, and runs the 20-bit CAN pattern at the typical corner at every data rate (83.33 kbit/s to 5 Mbit/s) and common mode, printing its bit errors and recessive widths:
 
     make demo
 
@@ -108,27 +137,28 @@ The second runs the unit tests and then the whole sign-off on every configuratio
 
 Both make a Python virtual environment in build/venv and install requirements.txt into it, so any python3 from 3.11 on with its venv module will do, a distribution's own included, and nothing is installed into it. Every Python step of the build, the tests and signoff's scripts runs from build/venv/bin, which the Makefile puts first on PATH.
 
-CI runs `.ci/run`, which installs what the project uses (python3-venv too, where venv or ensurepip is missing), runs `make test` and prints signoff/pending and its own time. Two longer jobs stay outside CI: `make crossings` runs the benches at the crossings of the corners (doc/crossings.md), and `make datasheet` redraws the datasheet's plots from their own `signoff sim` runs in about 7 minutes.
+CI runs `.ci/run`, which installs what the project uses (python3-venv too, where venv or ensurepip is missing), runs `make test` and prints signoff/pending and its own time. Two longer jobs stay outside CI: `make crossings` runs the benches at the crossings of the corners (doc/crossings.md), and `make datasheet` redraws the datasheet's plots from their own `signoff sim` runs in about 13 minutes.
 
 ## Tools
 
-The project needs ngspice, xschem, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and the SKY130 PDK under PDK_ROOT, Python 3.11 or later with its venv module (the Makefile installs requirements.txt into build/venv), and `signoff`, the sign-off command installed on the machine. The layout pictures need a Python with the klayout module (PYTHON_EXE). `signoff run signoff/kird.toml` builds nothing itself: it runs the project's benches at the typical, slow-cold and fast-hot corners, with a fixed-seed mismatch run for the trip rows, and holds each figure to the specification's limits in signoff/kird.limits.toml. For a drawn block (signoff/kird_att.toml, kird_bias.toml, kird_pre.toml, kird_dec.toml, kird_pwr.toml) it also runs DRC and LVS and extracts the netlist that the benches simulate. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints.
+The project needs ngspice, xschem, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and the SKY130 PDK under PDK_ROOT, Python 3.11 or later with its venv module (the Makefile installs requirements.txt into build/venv), and `signoff`, the sign-off command installed on the machine. The layout pictures need a Python with the klayout module (PYTHON_EXE). `signoff run signoff/kird.toml` builds nothing itself: it runs the project's benches at the typical, slow-cold and fast-hot corners, with a fixed-seed mismatch run for the trip rows, and holds each figure to the specification's limits in signoff/kird.limits.toml. For a drawn block (signoff/kird_att.toml, kird_bias.toml, kird_pre.toml, kird_dec.toml, kird_pwr.toml) and for the whole macro (signoff/kird_macro.toml) it also runs DRC and LVS and extracts the netlist that the benches simulate, and for the macro it checks the LEF against the layout. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: kird_att, kird_bias, kird_pre, kird_dec, kird_pwr |
-| layout/ | Magic scripts that draw the five analog blocks, and draw.tcl, the drawing procedures that they share |
-| spice/ | kird.spice, the top level; kird_wire_loads.spice, the estimated wire loads of the nets between blocks, which benches/rig.spice instantiates beside kird until the macro is drawn |
+| xschem/ | leaf schematics: kird_att, kird_bias, kird_pre, kird_dec, kird_pwr; kird.sym, the macro's symbol |
+| layout/ | Magic scripts that draw the five analog blocks and assemble the macro (kird.tcl), draw.tcl, the drawing procedures that they share, and kird_lef.tcl, which writes the macro's LEF |
+| spice/ | kird.spice, the top level |
+| views/ | kird.v, the macro's Verilog black box |
 | rtl/ | kird_ctrl, the power-down gating, in SystemVerilog |
-| flow/ | kird_ctrl's configuration and constraints for the stock OpenROAD flow |
+| flow/ | kird_ctrl's configuration and constraints for the stock OpenROAD flow, the script that writes its routed netlist as SPICE, and its timing check with the script that reads it |
 | model/ | the Python model and its characterisation command |
-| scripts/ | the routed netlist as SPICE, the flow's timing check, the logic bench, the datasheet plots and the layout pictures |
+| scripts/ | the datasheet plots and the layout pictures |
 | benches/ | ngspice testbenches, benches/measure.py for the pattern's bit errors and recessive widths and the start-up figure, and benches/crossings/ for `make crossings` |
 | signoff/ | sign-off configurations of the macro and of each drawn block, the locked limits and the list of open items |
 | doc/ | datasheet with its plots, design review table, design notes, runs at the crossings and the layout pictures |
-| tests/ | known-answer tests of the benches' measurements on a stand-in macro, of the model, of the flow's figures and of the plot readers; tests/ctrl_tb.sv, the logic's testbench; tests/faults/ holds the planted faults |
+| tests/ | known-answer tests of the benches' measurements on a stand-in macro, of the model, of the flow's figures, of the plot readers and of the macro's views; tests/ctrl_tb.sv, the logic's testbench, with ctrl_bench.sh, which runs it; tests/faults/ holds the planted faults |
 
 ## Design documents
 

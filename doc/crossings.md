@@ -81,3 +81,15 @@ The same two benches then ran over 30 fixed-seed mismatch samples at the sign-of
 | start_ns | 595 to 775 ns, 708 ns, 43 ns, 837 ns | 416 to 532 ns, 465 ns, 27 ns, 544 ns | 2000 ns |
 
 Nothing failed. The release from the operating point was the slowest wake-up in all 30 samples at ss_cold and in 28 at ff_hot, where the release after 10 us was slower by at most 4 ns in the other two. IDLE rose exactly once after each release in every run, read on the 50 ns grid of wake.dat. The start-up's margin to its limit at ss_cold went from about 4% before the reset to more than 60% at mean + 3σ.
+
+## The drawn macro
+
+The macro's own row, the slower of the two delays of the delay bench, ran on the extracted macro at both crossings (`signoff sim benches/crossings/kird_macro.toml delay --corner ss_reslow,ff_reshigh`):
+
+| Bench | Figure | ss_reslow | ff_reshigh | Limit |
+|---|---|---|---|---|
+| delay, Vcm 2.0 / 3.0 V | dom_ns | 50.0 / 50.0 ns | 51.8 / 53.8 ns | 150 ns |
+| | rec_ns | 62.1 / 63.9 ns | 72.1 / 74.1 ns | 150 ns |
+| | delay_ns, the row's figure | 63.9 ns | 74.1 ns | 150 ns |
+
+Both corners met the row. The other benches above ran on the extracted blocks, before the macro was drawn, and were not run again on the extracted macro at the crossings.

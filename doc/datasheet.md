@@ -57,27 +57,27 @@ PD should come from standard cells on VDD. The benches drive it through 1 kOhm w
 
 ## Electrical characteristics
 
-The figures come from the sign-off run `signoff run signoff/kird.toml` that `make test` makes, which passed. Each row is judged at three corners: tt (1.8 V, 27 C), ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff, resistors and capacitors low, 1.98 V, 125 C). Min and max are the extremes over those corners and the conditions in the second column, and typ is the tt figure. The trip rows are mean ± 3σ of 30 fixed-seed mismatch samples at 2.0 and 3.0 V of common mode, and their typ is the tt mean at 2.0 V. The view "extracted blocks" means that all five analog blocks (kird_att, kird_bias, kird_pre, kird_dec and kird_pwr) are simulated on their extracted layouts (Magic, capacitance only). The routed kird_ctrl is simulated from the netlist that the flow's write_cdl writes, with the kit cells' transistor netlists, and the nets between the blocks carry estimated wire loads (spice/kird_wire_loads.spice), because the macro itself is not drawn yet. signoff labels these rows "on the schematic" for that reason.
+The figures come from the sign-off run `signoff run signoff/kird.toml` that `make test` makes, which passed. Each row is judged at three corners: tt (1.8 V, 27 C), ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C) and ff_hot (ff, resistors and capacitors low, 1.98 V, 125 C). Min and max are the extremes over those corners and the conditions in the second column, and typ is the tt figure. The trip rows are mean ± 3σ of 30 fixed-seed mismatch samples at 2.0 and 3.0 V of common mode, and their typ is the tt mean at 2.0 V. The view "extracted macro" means that the row simulates Magic's extraction of the whole layout of kird (capacitance only): the five analog blocks, the routed kird_ctrl and the wiring between them, as drawn. IDLE's load in the benches, the kit's inv_4, is simulated on the kit's layout of the cell too.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | View |
 |---|---|---|---|---|---|---|---|
-| Rising trip, IDLE releases | mean ± 3σ, Vcm 2.0 and 3.0 V | 0.726 | 0.758 | 0.790 | 0.6 to 0.9 | V | extracted blocks |
-| Falling trip, IDLE asserts | mean ± 3σ, Vcm 2.0 and 3.0 V | 0.616 | 0.651 | 0.685 | 0.5 to 0.8 | V | extracted blocks |
-| Hysteresis | mean ± 3σ, Vcm 2.0 and 3.0 V | 98.4 | 107 | 116.5 | 50 to 200 | mV | extracted blocks |
-| Bus-referred noise, 10 Hz to 1 MHz | at -40 and 125 C | 191.9 | 272.6 (125 C) | 287.2 | 500 (stretch 300) | uV rms | extracted blocks |
-| Delay, 0 to 2 V step to IDLE release | 60 Ohm, 20 ns edges, Vcm 2.0 and 3.0 V | 38.0 | 50.0 | 66.0 | 150 | ns | extracted blocks |
-| Delay, 2 to 0 V step to IDLE assertion | as above | 52.1 | 66.1 | 86.1 | 150 | ns | extracted blocks |
-| Active supply current | highest of recessive, dominant and the 1 Mbit/s pattern | 8.25 | 11.95 | 18.54 | 40 at tt | uA | extracted blocks |
-| Power-down supply current | bus recessive or dominant | 0.09 | 0.14 | 22.1 | 1000 at ff_hot (stretch 200) | nA | extracted blocks |
-| Wake-up, PD release to a valid IDLE | recessive bus, VDD 1.62 and 1.98 V, slowest of four releases | 1511 | 2432 to 2480 | 3543 | 5000 | ns | extracted blocks |
-| IDLE while powered down or waking | share of VDD, VDD 1.62 and 1.98 V | 0 | 0.007 | 0.007 | 10 | % | extracted blocks |
-| Reference start-up from PD release | after a 100 us VDD ramp, slowest of three releases | 222 | 222 | 697 | 2000 | ns | extracted blocks |
-| Input resistance of each line | powered or down, -40 and 125 C | 153.2 | 177.7 | 224.5 | at least 100 | kOhm | extracted blocks |
-| Tap voltage, both lines at 5 V | | 0.888 | 1.022 | 1.022 | 1.62 | V | extracted blocks |
-| Bit errors over the 20-bit CAN pattern | 83.33 kbit/s and 1 Mbit/s, Vcm 2.0, 2.5, 3.0 V | 0 | 0 | 0 | 0 | | extracted blocks |
-| Bit errors over the pattern, CAN FD data phase | 2 and 5 Mbit/s, Vcm 2.0, 2.5, 3.0 V | 0 | 0 | 0 | 0 | | extracted blocks |
-| IDLE width of a recessive run minus its bit times, 2 Mbit/s | shortest and longest run of the pattern, Vcm 2.0, 2.5, 3.0 V | -20.3 | -17.2 to -15.6 | -12.8 | -65 to 40 | ns | extracted blocks |
-| The same, 5 Mbit/s | as above | -20.9 | -18.2 to -13.9 | -11.4 | -45 to 15 | ns | extracted blocks |
+| Rising trip, IDLE releases | mean ± 3σ, Vcm 2.0 and 3.0 V | 0.730 | 0.761 | 0.793 | 0.6 to 0.9 | V | extracted macro |
+| Falling trip, IDLE asserts | mean ± 3σ, Vcm 2.0 and 3.0 V | 0.624 | 0.655 | 0.686 | 0.5 to 0.8 | V | extracted macro |
+| Hysteresis | mean ± 3σ, Vcm 2.0 and 3.0 V | 97.9 | 106.3 | 115.5 | 50 to 200 | mV | extracted macro |
+| Bus-referred noise, 10 Hz to 1 MHz | at -40 and 125 C | 191.9 | 272.6 (125 C) | 287.2 | 500 (stretch 300) | uV rms | extracted macro |
+| Delay, 0 to 2 V step to IDLE release | 60 Ohm, 20 ns edges, Vcm 2.0 and 3.0 V | 39.9 | 51.9 | 68.0 | 150 | ns | extracted macro |
+| Delay, 2 to 0 V step to IDLE assertion | as above | 52.1 | 70.1 | 88.2 | 150 | ns | extracted macro |
+| Active supply current | highest of recessive, dominant and the 1 Mbit/s pattern | 8.25 | 11.96 | 18.54 | 40 at tt | uA | extracted macro |
+| Power-down supply current | bus recessive or dominant | 0.09 | 0.13 | 22.2 | 1000 at ff_hot (stretch 200) | nA | extracted macro |
+| Wake-up, PD release to a valid IDLE | recessive bus, VDD 1.62 and 1.98 V, slowest of four releases | 1512 | 2424 to 2465 | 3532 | 5000 | ns | extracted macro |
+| IDLE while powered down or waking | share of VDD, VDD 1.62 and 1.98 V | 0 | 0.008 | 0.008 | 10 | % | extracted macro |
+| Reference start-up from PD release | after a 100 us VDD ramp, slowest of three releases | 221 | 221 | 691 | 2000 | ns | extracted macro |
+| Input resistance of each line | powered or down, -40 and 125 C | 153.2 | 177.7 | 224.5 | at least 100 | kOhm | extracted macro |
+| Tap voltage, both lines at 5 V | | 0.888 | 1.022 | 1.022 | 1.62 | V | extracted macro |
+| Bit errors over the 20-bit CAN pattern | 83.33 kbit/s and 1 Mbit/s, Vcm 2.0, 2.5, 3.0 V | 0 | 0 | 0 | 0 | | extracted macro |
+| Bit errors over the pattern, CAN FD data phase | 2 and 5 Mbit/s, Vcm 2.0, 2.5, 3.0 V | 0 | 0 | 0 | 0 | | extracted macro |
+| IDLE width of a recessive run minus its bit times, 2 Mbit/s | shortest and longest run of the pattern, Vcm 2.0, 2.5, 3.0 V | -20.4 | -18.0 to -16.3 | -13.0 | -65 to 40 | ns | extracted macro |
+| The same, 5 Mbit/s | as above | -21.5 | -18.9 to -14.6 | -11.7 | -45 to 15 | ns | extracted macro |
 | Model against transistors, rising trip | Vcm 2.5 V | 0.0001 | 0.0004 | 0.0004 | 20 | mV | model |
 | False IDLE releases on an idle bus | 50 mV rms in 1 MHz | 9.3e-45 | 1.0e-44 | 1.2e-44 | printed | 1/s | model |
 | Model falling trip | Vcm 3.0 V | 0.6508 | 0.6510 | 0.6515 | 0.5 to 0.8 | V | model |
@@ -90,17 +90,17 @@ The supply and power-down rows are judged at one corner each, tt and ff_hot, as 
 
 | Corner | Recessive / dominant / 1 Mbit/s pattern | Power-down |
 |---|---|---|
-| tt | 11.95 / 9.96 / 11.09 uA | 0.14 nA |
-| ss_cold | 8.25 / 6.91 / 7.68 uA | 0.09 nA |
-| ff_hot | 18.54 / 15.31 / 17.19 uA | 22.1 nA |
+| tt | 11.96 / 9.96 / 11.10 uA | 0.13 nA |
+| ss_cold | 8.25 / 6.91 / 7.69 uA | 0.09 nA |
+| ff_hot | 18.54 / 15.31 / 17.32 uA | 22.2 nA |
 
-Mismatch was run for the trip rows and for kird_bias's own row only. The delay, noise, supply and CAN FD figures are for the nominal devices of each corner. Every bench also ran at the two crossings of the corners (slow transistors with low resistors at -40 C and 1.98 V, fast transistors with high resistors at 125 C and 1.62 V) and met every row there (doc/crossings.md, `make crossings`).
+Mismatch was run for the trip rows and for kird_bias's own row only. The delay, noise, supply and CAN FD figures are for the nominal devices of each corner. Every bench also ran at the two crossings of the corners (slow transistors with low resistors at -40 C and 1.98 V, fast transistors with high resistors at 125 C and 1.62 V) and met every row there (doc/crossings.md, `make crossings`). Those runs were made on the extracted blocks, before the macro was drawn. On the extracted macro only the delay bench ran at the crossings, with at most 74.1 ns.
 
-In a CAN FD data phase, IDLE's pulse for a recessive run is its length in bit times, less the assertion delay and plus the release delay. The release is the faster edge, so every run reads short, by 11 to 21 ns over the corners, whatever the rate. That lies inside the receiver bit symmetry that CAN FD transceivers give for 2 and 5 Mbit/s (-65 to +40 ns and -45 to +15 ns).
+In a CAN FD data phase, IDLE's pulse for a recessive run is its length in bit times, less the assertion delay and plus the release delay. The release is the faster edge, so every run reads short, by 12 to 22 ns over the corners, whatever the rate. That lies inside the receiver bit symmetry that CAN FD transceivers give for 2 and 5 Mbit/s (-65 to +40 ns and -45 to +15 ns).
 
 ## Typical curves
 
-The plots are written by scripts/datasheet_plots.py (`make datasheet`) from its own `signoff sim` runs on the extracted blocks, and each names its run in its caption.
+The plots are written by scripts/datasheet_plots.py (`make datasheet`) from its own `signoff sim` runs on the extracted macro, and each names its run in its caption.
 
 ![IDLE against the bus differential](datasheet_trip.png)
 
@@ -108,7 +108,7 @@ IDLE against a slow ramp of the bus differential at tt and 2.5 V of common mode.
 
 ![Both delay edges](datasheet_delay.png)
 
-The small ringing after each IDLE edge comes from ngspice's trapezoidal integration. The same tt run at 3.0 V of common mode with Gear integration (`.option method=gear`) shows none, and its delays move by less than 0.5 ns (50.3 and 67.6 ns).
+The small ringing after each IDLE edge comes from ngspice's trapezoidal integration. The same tt run at 3.0 V of common mode with Gear integration (`.option method=gear`) shows none, and its delays move by less than 0.5 ns (52.4 and 70.1 ns, against 52.0 and 70.1 ns).
 
 ![Bus-referred noise density](datasheet_noise.png)
 
@@ -120,7 +120,7 @@ The wake bench releases PD onto a recessive bus four times: from the power-down 
 
 ![Trips over mismatch](datasheet_mismatch.png)
 
-At tt the trips have a σ of 10 to 11 mV at the bus, and the hysteresis a σ of under 3 mV.
+At tt the trips have a σ of 9.4 to 10.3 mV at the bus, and the hysteresis a σ of under 3 mV.
 
 ![IDLE over the pattern at 5 Mbit/s](datasheet_fd.png)
 
@@ -128,7 +128,7 @@ The first twelve bits of the 20-bit pattern at 5 Mbit/s and 2.5 V of common mode
 
 ## Python model
 
-model/kird_model.py predicts the trips, the hysteresis, both delays and the noise from block parameters, and model/characterise.py measures those parameters at each sign-off corner on the same extracted blocks. The blocks are biased by the real kird_bias and kird_pwr, with the routed kird_ctrl giving the enables and driving the IDLE load. The attenuator's ratios come from operating points of kird_att, vref_sw and the vhys levels from the biased macro, the preamplifier's gain, offset, bandwidth and input capacitance from its own runs loaded by kird_dec, and the decision stage's thresholds and delays from its own runs. Each block's noise comes from .noise. The model's rising trip is checked against one whole-chain ramp in the same command.
+model/kird_model.py predicts the trips, the hysteresis, both delays and the noise from block parameters, and model/characterise.py measures those parameters at each sign-off corner on each block alone, on the block's own extraction. The blocks are biased by the real kird_bias and kird_pwr, with the routed kird_ctrl giving the enables and driving the IDLE load. The attenuator's ratios come from operating points of kird_att, vref_sw and the vhys levels from the biased extracted macro, the preamplifier's gain, offset, bandwidth and input capacitance from its own runs loaded by kird_dec, and the decision stage's thresholds and delays from its own runs. Each block's noise comes from .noise. The model's rising trip is checked against one whole-chain ramp of the extracted macro in the same command.
 
 | Model figure (Vcm 2.5 V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -143,7 +143,7 @@ The model meets its rising trip to within a millivolt because its decision-stage
 
 ## Layout
 
-All five analog blocks are drawn by the Magic scripts in layout/ and signed off on their own, with DRC, LVS and one row of their own on the extracted netlist. kird_ctrl goes through the stock OpenROAD flow on its own (a 50 x 50 um die), and the macro simulates its routed netlist. The blocks are not yet placed together as one macro layout.
+The macro is 320 x 218 um, with its pins on metal 3 and 4 at the edges (README.md gives their positions and the views for an integrator). layout/kird.tcl places the five analog blocks and the routed kird_ctrl (the flow's GDS, a 50 x 50 um die) and draws the nets between them. `signoff run signoff/kird_macro.toml` passes DRC, LVS of the whole macro, the check of its LEF, and the macro's own row, the slower of the two delays of the delay bench on the extracted macro, at most 88.2 ns at ss_cold and 3.0 V of common mode (150). Each block is also signed off on its own, with DRC, LVS and one row of its own on its extracted netlist.
 
 | Block | Size | Own row, worst (extracted) |
 |---|---|---|
@@ -152,6 +152,8 @@ All five analog blocks are drawn by the Magic scripts in layout/ and signed off 
 | kird_pre | 121 x 22 um | gain 5.58 (at least 5) |
 | kird_dec | 34 x 19 um | hysteresis 1.39 mV (1 to 6) |
 | kird_pwr | 36 x 30 um | done after PD release, 1504 to 3546 ns at both supply ends (1500 to 3600) |
+
+![kird, the whole macro](kird_layout.png)
 
 ![kird_att](kird_att_layout.png)
 

@@ -160,3 +160,39 @@ The first version of the multi-release measurement ended each release's window a
 ## Power timer: the fast end after the reset
 
 With the reset devices in kird_bias, vbp reaches its value sooner after release, and done at ff_hot and 1.62 V moved from 1521 to 1504 ns (`signoff run signoff/kird_pwr.toml`), inside the plan's 1.5 to 3.6 us by 4 ns. The slow end stays at 3546 ns. The corners spread the delay 2.36 : 1 against the window's 2.4 : 1, so a larger capacitor would push ss_cold past 3.6 us, and CT stays at 17.2 um square. The timer's row has no mismatch run, so a mismatch sample at ff_hot may fall below 1500 ns.
+
+## Macro layout: the flow's own copy of buf_16
+
+The first DRC of the whole macro (`signoff run signoff/kird_macro.toml --only drc`) found two licon.8a errors in Magic's rules, both inside the buf_16 that drives en_n in the routed kird_ctrl. The stock flow merges its platform's own copy of the sky130_fd_sc_hd layouts into 6_final.gds, and that copy is older than the kit's: its buf_16 fails licon.8a on its own in Magic, while the kit's buf_16 passes. The Makefile now hands the flow the kit's GDS (GDS_FILES), so the routed block carries the kit's cells. The placement, the routing and the write_cdl netlist came out the same, and the flow's figures did not move.
+
+## Macro layout: wire corners and via stacks
+
+The same first run also found metal 3 narrower than 0.3 um where PD's column turns into kird_ctrl, and 27 (KLayout) or 81 (Magic) pieces of metal 3 under the 0.24 um² minimum area. The wires ended on their centre lines, so two wires meeting at an L left a notch in the corner, and each stack from metal 1 to metal 4 had only the 0.125 um² pad of its via2 on metal 3. Wires now run half their width past each end, and every stack carries a 0.6 um square of metal 3. LVS of the macro matched on the first run.
+
+## Macro LEF: one label under the VSS pin
+
+Magic's `port make` wants exactly one label under the box, and the first VSS label covered the whole bottom strap, with the CANH, CANL and vref_sw labels under it, so VSS did not become a port and the LEF was not written. VSS's pin is now the strap's left part, up to 10 um short of vref_sw's column, and vref_sw is labelled on its column at the left edge.
+
+## Macro: figures on the extracted macro
+
+With the macro drawn, signoff/kird.toml simulates the extraction of the whole macro, with the wiring between the blocks as drawn instead of the estimated loads, and the routed kird_ctrl from its layout instead of its write_cdl netlist. IDLE's load, the kit's inv_4, is simulated on the kit's layout too. The run `signoff run signoff/kird.toml` on the extracted macro passed, and against the previous sign-off run on the extracted blocks:
+
+| Row | Extracted blocks | Extracted macro |
+|---|---|---|
+| Rising trip, mean ± 3σ | 0.7262 to 0.7897 V | 0.7303 to 0.7932 V |
+| Falling trip, mean ± 3σ | 0.6163 to 0.6852 V | 0.6242 to 0.6856 V |
+| Hysteresis, mean ± 3σ | at least 98.36 mV | at least 97.85 mV |
+| Noise | 287.2 uV | 287.2 uV |
+| Delays, ss_cold, Vcm 3.0 V | 66.0 and 86.1 ns | 68.0 and 88.2 ns |
+| Supply current, tt | 11.95 uA | 11.96 uA |
+| Power-down current, ff_hot | 22.10 nA | 22.24 nA |
+| Wake-up, slowest | 3543 ns | 3532 ns |
+| Reference start-up, slowest | 697 ns | 691 ns |
+| Recessive width less its bit times, 2 Mbit/s | -20.26 to -12.81 ns | -20.43 to -13.01 ns |
+| The same, 5 Mbit/s | -20.87 to -11.35 ns | -21.53 to -11.65 ns |
+
+The delays grew by about 2 ns, as the drawn wiring of outp, outn, idle_raw, en and en_n is longer than the estimate on some nets, and the 5 Mbit/s window's short end moved by 0.7 ns. The trips' means moved up by about 3 mV, within their 3σ of about 10 mV, and the input resistance, tap voltage and bit-error rows did not change. The model's command still characterises each block on its own extraction and takes vref_sw, the vhys levels and its whole-chain ramp from the extracted macro.
+
+## Macro layout: the attenuator's pads follow its labels
+
+The first macro script placed every via onto the blocks' pins at fixed coordinates. The planted fault extra_rt_canl_model adds one Rt unit on the CANL side of kird_att, which widens the array by one column and moves canl's pad from the top edge of the attenuator to its bottom edge, so the macro built from the patched attenuator shorted CANH to CANL and its extraction failed. Left unbuilt, the macro kept the old attenuator while the model's block runs took the new one, and the model's whole-chain ramp, placed about the model's own trip, found no crossing. Neither was a catch. layout/kird.tcl now reads the attenuator's canh, canl, vhys, vref_sw, taph and tapl labels from its GDS and places its vias there, and the fault's build remakes the macro. With it the model's falling trip at 3.0 V of common mode reads 0.326 V at tt (`signoff sim signoff/kird.toml model --corner tt` on a patched copy), outside 0.5 to 0.8 V.
