@@ -23,7 +23,7 @@ The attenuator brings both lines down by 0.178 and adds the trip offset as a cur
 
 The macro is 320 x 218 um. layout/kird.tcl assembles it in Magic from the five drawn blocks and the routed kird_ctrl, and draws every net between them itself, in straight runs on metal 2 and 3, with VDD, vdda and VSS as straps on metal 4. The attenuator lies along the bottom edge, and CANH and CANL leave its pads on metal 3, straight down over its array to the bottom edge. The preamplifier sits above the attenuator's taps, which rise as a pair between two vss shields into its right edge, and the decision stage lies to its right. kird_pwr and kird_bias (turned by 180 degrees, so that vbp, en_n and vdda face the channel) sit on the far side, with VDD and VREF on the left edge, and kird_ctrl sits in the top-right corner, away from the taps, with PD on the top edge and IDLE on the right. vref_sw leaves the attenuator's bottom edge and reaches kird_pwr along the left edge and the decision stage over the array, past the end of the tap tracks, so that neither branch crosses taph or tapl. doc/kird_layout.png shows the whole macro.
 
-Each block is drawn by its own Magic Tcl script in layout/, which places the PDK's generated devices and draws every wire, with the shared drawing procedures in layout/draw.tcl. `make layout` writes the blocks' GDS and the macro's to build/layout. Each block has its own sign-off configuration (signoff/kird_att.toml, kird_bias.toml, kird_pre.toml, kird_dec.toml, kird_pwr.toml) with DRC, LVS and one row of its own on its extracted netlist. signoff/kird_macro.toml holds the macro's DRC, its LVS against spice/kird.spice with the leaves' netlists and the routed kird_ctrl, the check of its LEF and a row of its own, and signoff/kird.toml simulates the extracted macro in every row. Its planted fault open_vbp leaves the vbp run into the decision stage out of layout/kird.tcl, and the macro's LVS catches it. The attenuator's pads and tap tracks move with its unit count, so the script takes their positions from the attenuator's labels.
+Each block is drawn by its own Magic Tcl script in layout/, which places the PDK's generated devices and draws every wire, with the shared drawing procedures in layout/draw.tcl. `make layout` writes the blocks' GDS and the macro's to build/layout. Each block has its own sign-off configuration (signoff/kird_att.toml, kird_bias.toml, kird_pre.toml, kird_dec.toml, kird_pwr.toml) with DRC, LVS and one row of its own on its extracted netlist. signoff/kird_macro.toml holds the macro's DRC, its LVS against spice/kird.spice with the leaves' netlists and the routed kird_ctrl, the check of its LEF and a row of its own, and signoff/kird.toml simulates the extracted macro in every row. The macro's planted fault open_vbp leaves the vbp run into the decision stage out of layout/kird.tcl, and the macro's LVS catches it. The attenuator's pads and tap tracks move with its unit count, so the script takes their positions from the attenuator's labels.
 
 | Block | Size | Matching and placement | Own row | Worst (extracted) |
 |---|---|---|---|---|
@@ -32,7 +32,6 @@ Each block is drawn by its own Magic Tcl script in layout/, which places the PDK
 | kird_pre | 121 x 22 um | input pair as ABBA ABBA fingers with end dummies, tail units in two rows on either side, load strings interleaved with end dummies | differential gain at least 5 | 5.58 (ff_hot) |
 | kird_dec | 34 x 19 um | input pair ABBA with end dummies; diode, cross-coupled and output loads common-centroid in two mirrored rows | hysteresis at its input, 1 to 6 mV | 1.39 mV (ff_hot) |
 | kird_pwr | 36 x 30 um | header in its own vdd well at the vdd and vdda edge with a 4 um vdda strap, the VREF switch in its own vref well below it, the timer's MIM capacitor with no device under it | done after PD release, 1500 to 3600 ns at both supply ends | 1504 ns (ff_hot, 1.62 V) and 3546 ns (ss_cold, 1.98 V) |
-
 | kird (macro) | 320 x 218 um | the blocks placed as above, with the routed kird_ctrl read from the flow's GDS | slower of the two delays of the delay bench, at most 150 ns, Vcm 2.0 and 3.0 V | 88.15 ns (ss_cold, Vcm 3.0 V) |
 
 The block rows come from `signoff run signoff/kird_BLOCK.toml`, which passes for all five, and the macro's from `signoff run signoff/kird_macro.toml`, which passes too. Pictures of the layouts are in doc/ (kird_layout.png, kird_att_layout.png and so on), written by scripts/layout_png.py through `make layout-pictures`.
@@ -86,8 +85,8 @@ The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md)
 | CAN pattern errors, typical corner | ≤ 0 | 0 | tt, both rates, every common mode | extracted macro | met |
 | CAN pattern errors, every corner | ≤ 0 | 0 | every corner, rate and common mode | extracted macro | met |
 | CAN FD pattern errors, 2 and 5 Mbit/s (project row) | ≤ 0 | 0 | every corner, rate and common mode | extracted macro | met |
-| Recessive width less its bit times, 2 Mbit/s, shortest and longest run (project rows) | ≥ -65 and ≤ 40 ns | -20.43 to -13.01 ns | ss_cold and ff_hot | extracted macro | met |
-| The same, 5 Mbit/s (project rows) | ≥ -45 and ≤ 15 ns | -21.53 to -11.65 ns | ss_cold and ff_hot | extracted macro | met |
+| Recessive width less its bit times, 2 Mbit/s, shortest and longest run (project rows) | ≥ -65 and ≤ 40 ns | -20.70 to -13.01 ns | ss_cold and ff_hot | extracted macro | met |
+| The same, 5 Mbit/s (project rows) | ≥ -45 and ≤ 15 ns | -21.50 to -11.67 ns | ss_cold and ff_hot | extracted macro | met |
 | Model against transistors, rising trip | ≤ 20 mV | 0.0004 mV | tt | model | met |
 | False-toggle rate (stretch) | printed only | 1.2e-44 per s | ff_hot | model | printed |
 | Model's falling trip at Vcm 3.0 V (project row) | ≥ 0.5 and ≤ 0.8 V | 0.6508 to 0.6515 V | every corner | model | met |

@@ -76,8 +76,8 @@ The figures come from the sign-off run `signoff run signoff/kird.toml` that `mak
 | Tap voltage, both lines at 5 V | | 0.888 | 1.022 | 1.022 | 1.62 | V | extracted macro |
 | Bit errors over the 20-bit CAN pattern | 83.33 kbit/s and 1 Mbit/s, Vcm 2.0, 2.5, 3.0 V | 0 | 0 | 0 | 0 | | extracted macro |
 | Bit errors over the pattern, CAN FD data phase | 2 and 5 Mbit/s, Vcm 2.0, 2.5, 3.0 V | 0 | 0 | 0 | 0 | | extracted macro |
-| IDLE width of a recessive run minus its bit times, 2 Mbit/s | shortest and longest run of the pattern, Vcm 2.0, 2.5, 3.0 V | -20.4 | -18.0 to -16.3 | -13.0 | -65 to 40 | ns | extracted macro |
-| The same, 5 Mbit/s | as above | -21.5 | -18.9 to -14.6 | -11.7 | -45 to 15 | ns | extracted macro |
+| IDLE width of a recessive run minus its bit times, 2 Mbit/s | shortest and longest run of the pattern, Vcm 2.0, 2.5, 3.0 V | -20.7 | -18.2 to -16.2 | -13.0 | -65 to 40 | ns | extracted macro |
+| The same, 5 Mbit/s | as above | -21.5 | -19.0 to -14.4 | -11.7 | -45 to 15 | ns | extracted macro |
 | Model against transistors, rising trip | Vcm 2.5 V | 0.0001 | 0.0004 | 0.0004 | 20 | mV | model |
 | False IDLE releases on an idle bus | 50 mV rms in 1 MHz | 9.3e-45 | 1.0e-44 | 1.2e-44 | printed | 1/s | model |
 | Model falling trip | Vcm 3.0 V | 0.6508 | 0.6510 | 0.6515 | 0.5 to 0.8 | V | model |

@@ -175,7 +175,7 @@ Magic's `port make` wants exactly one label under the box, and the first VSS lab
 
 ## Macro: figures on the extracted macro
 
-With the macro drawn, signoff/kird.toml simulates the extraction of the whole macro, with the wiring between the blocks as drawn instead of the estimated loads, and the routed kird_ctrl from its layout instead of its write_cdl netlist. IDLE's load, the kit's inv_4, is simulated on the kit's layout too. The run `signoff run signoff/kird.toml` on the extracted macro passed, and against the previous sign-off run on the extracted blocks:
+With the macro drawn, signoff/kird.toml simulates the extraction of the whole macro, with the wiring between the blocks as drawn instead of the estimated loads, and the routed kird_ctrl from its layout instead of its write_cdl netlist. IDLE's load, the kit's inv_4, is simulated on the kit's layout too. The run `signoff run signoff/kird.toml` that CI made on a clean clone passed on the extracted macro, and against the previous sign-off run on the extracted blocks:
 
 | Row | Extracted blocks | Extracted macro |
 |---|---|---|
@@ -188,10 +188,10 @@ With the macro drawn, signoff/kird.toml simulates the extraction of the whole ma
 | Power-down current, ff_hot | 22.10 nA | 22.24 nA |
 | Wake-up, slowest | 3543 ns | 3532 ns |
 | Reference start-up, slowest | 697 ns | 691 ns |
-| Recessive width less its bit times, 2 Mbit/s | -20.26 to -12.81 ns | -20.43 to -13.01 ns |
-| The same, 5 Mbit/s | -20.87 to -11.35 ns | -21.53 to -11.65 ns |
+| Recessive width less its bit times, 2 Mbit/s | -20.26 to -12.81 ns | -20.70 to -13.01 ns |
+| The same, 5 Mbit/s | -20.87 to -11.35 ns | -21.50 to -11.67 ns |
 
-The delays grew by about 2 ns, as the drawn wiring of outp, outn, idle_raw, en and en_n is longer than the estimate on some nets, and the 5 Mbit/s window's short end moved by 0.7 ns. The trips' means moved up by about 3 mV, within their 3σ of about 10 mV, and the input resistance, tap voltage and bit-error rows did not change. The model's command still characterises each block on its own extraction and takes vref_sw, the vhys levels and its whole-chain ramp from the extracted macro.
+The delays grew by about 2 ns, as the drawn wiring of outp, outn, idle_raw, en and en_n is longer than the estimate on some nets, and the shortest recessive run at 5 Mbit/s moved by 0.6 ns. The trips' means moved up by about 3 mV, within their 3σ of about 10 mV, and the input resistance, tap voltage and bit-error rows did not change. The model's command still characterises each block on its own extraction and takes vref_sw, the vhys levels and its whole-chain ramp from the extracted macro.
 
 ## Macro layout: the attenuator's pads follow its labels
 
