@@ -91,16 +91,13 @@ FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/kird_ctrl/base
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-# The flow's own copy of the cell layouts is older than the kit's, and its buf_16 fails
-# Magic's licon.8a, so the routed GDS takes the cells from the kit.
-KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 ctrl: $(FLOW_WORK)/kird_ctrl.spice
 
 $(FLOW_RESULTS)/6_final.odb: rtl/kird_ctrl.sv flow/config.mk flow/kird_ctrl.sdc
 	rm -rf $(addprefix $(FLOW_WORK)/,logs objects reports results)
 	@mkdir -p $(FLOW_WORK)
 	TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) \
-		DESIGN_CONFIG=flow/config.mk GDS_FILES=$(KIT_GDS) finish > $(FLOW_WORK)/flow.log 2>&1 \
+		DESIGN_CONFIG=flow/config.mk finish > $(FLOW_WORK)/flow.log 2>&1 \
 		|| { tail -30 $(FLOW_WORK)/flow.log; echo "the flow failed, see $(FLOW_WORK)/flow.log"; exit 1; }
 
 # The macro reads the routed GDS, which the flow's last stage writes with its database

@@ -31,3 +31,8 @@ export DONT_BUFFER_PORTS = 1
 # Timing-driven placement starts by removing buffers, which would turn en_n
 # back into a wire from pd and leave the header gate on the PD pin.
 export GPL_TIMING_DRIVEN = 0
+
+# The platform's own copy of the cell layouts is older than the kit's, and its buf_16 fails
+# Magic's licon.8a, so the routed GDS takes the cells from the kit. The platform's
+# configuration, read after this file, would set them again without override.
+override export GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds

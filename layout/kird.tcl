@@ -92,12 +92,10 @@ proc via4_stack {x y from} {
 
 # Wires run half their width past each end, so that two of them meet in a full corner
 proc hwire {layer y x1 x2} {
-    set half [expr {$::wire / 2.0}]
-    hbar $layer $y [expr {min($x1, $x2) - $half}] [expr {max($x1, $x2) + $half}] $::wire
+    hbar $layer $y [expr {min($x1, $x2) - $::half_wire}] [expr {max($x1, $x2) + $::half_wire}] $::wire
 }
 proc vwire {layer x y1 y2} {
-    set half [expr {$::wire / 2.0}]
-    vbar $layer $x [expr {min($y1, $y2) - $half}] [expr {max($y1, $y2) + $half}] $::wire
+    vbar $layer $x [expr {min($y1, $y2) - $::half_wire}] [expr {max($y1, $y2) + $::half_wire}] $::wire
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -175,14 +173,10 @@ set dec_inp_y [at_y kird_dec 0 -4.62]
 set dec_inn_y [at_y kird_dec 0 -5.18]
 set dec_vbp_y [at_y kird_dec 0 -3.5]
 
-via2 $outp_x $outp_from
-vwire m3 $outp_x $outp_from $dec_inp_y
-via2 $outp_x $dec_inp_y
+riser $outp_x $outp_from $dec_inp_y
 hwire m2 $dec_inp_y $outp_x [expr {$dec_left + 0.2}]
 
-via2 $outn_x $outn_from
-vwire m3 $outn_x $outn_from $dec_inn_y
-via2 $outn_x $dec_inn_y
+riser $outn_x $outn_from $dec_inn_y
 hwire m2 $dec_inn_y $outn_x [expr {$dec_left + 0.2}]
 
 # ---------------------------------------------------------------- vbp
@@ -210,9 +204,7 @@ foreach {net local_y} {done 23.5 en_n 21.82 en 21.26 vbp 26.3} {
     set y [at_y kird_pwr 0 $local_y]
     set x $column($net)
     hwire m2 $y [expr {$pwr_right - 0.2}] $x
-    via2 $x $y
-    vwire m3 $x $track($net) $y
-    via2 $x $track($net)
+    riser $x $track($net) $y
 }
 
 # ---------------------------------------------------------------- kird_ctrl
@@ -238,9 +230,7 @@ hwire m2 $track(done) $column(done) $ctrl_done_x
 # en_n: down to a third-metal column that crosses the done track
 set en_n_turn [expr {$ctrl_bottom - 2.0}]
 vbar m2 $ctrl_en_n_x [expr {$ctrl_bottom + 0.8}] $en_n_turn 0.14
-via2 $ctrl_en_n_x $en_n_turn
-vwire m3 $ctrl_en_n_x $en_n_turn $track(en_n)
-via2 $ctrl_en_n_x $track(en_n)
+riser $ctrl_en_n_x $en_n_turn $track(en_n)
 hwire m2 $track(en_n) $column(en_n) $ctrl_en_n_x
 
 # en: out of the left edge, over PD's column on second metal, and down the decision
@@ -249,7 +239,6 @@ set en_turn [expr {$ctrl_left - 1.0}]
 hwire m3 $ctrl_en_y $en_turn [expr {$ctrl_left + 1.0}]
 via2 $en_turn $ctrl_en_y
 hwire m2 $ctrl_en_y $dec_column(en) $en_turn
-via2 $dec_column(en) $ctrl_en_y
 hwire m2 $track(en) $column(en) $dec_column(en)
 via2 $dec_column(en) $track(en)
 
@@ -258,25 +247,21 @@ via2 $dec_column(en) $track(en)
 set idle_raw_right [expr {$macro_width - 4.0}]
 set idle_raw_top [expr {$ctrl_top + 2.5}]
 hwire m2 $track(idle_raw) $dec_column(idle_raw) $idle_raw_right
-via2 $dec_column(idle_raw) $track(idle_raw)
 vwire m2 $idle_raw_right $track(idle_raw) $idle_raw_top
 hwire m2 $idle_raw_top $ctrl_idle_raw_x $idle_raw_right
 vbar m2 $ctrl_idle_raw_x $idle_raw_top [expr {$ctrl_top - 0.6}] 0.14
 
 # ---------------------------------------------------------------- kird_dec's right edge
-# The four pins sit 0.56 um apart, so each runs out to a column of its own.
+# The four pins sit 0.56 um apart, so each runs out to a column of its own, which ends
+# on the net's track or, for en, on its run from kird_ctrl.
 
 set dec_right [at_x kird_dec 21.1 0]
-foreach {net local_y} {vhys -9.0 en_n -8.44 idle_raw -7.88 en -6.76} {
+foreach {net local_y column_end} [list vhys -9.0 $vhys_y en_n -8.44 $track(en_n) \
+        idle_raw -7.88 $track(idle_raw) en -6.76 $ctrl_en_y] {
     set y [at_y kird_dec 0 $local_y]
-    set dec_pin_y($net) $y
     hwire m2 $y [expr {$dec_right - 0.2}] $dec_column($net)
-    via2 $dec_column($net) $y
+    riser $dec_column($net) $y $column_end
 }
-vwire m3 $dec_column(en_n) $dec_pin_y(en_n) $track(en_n)
-via2 $dec_column(en_n) $track(en_n)
-vwire m3 $dec_column(idle_raw) $dec_pin_y(idle_raw) $track(idle_raw)
-vwire m3 $dec_column(en) $dec_pin_y(en) $ctrl_en_y
 
 # en_n into kird_bias, whose en_n riser ends on its edge
 set bias_en_n_x [at_x kird_bias 18.99 0]
@@ -290,8 +275,6 @@ via2 $bias_en_n_x $track(en_n)
 
 set att_vhys_x [at_x kird_att [lindex $att_pin(vhys) 0] 0]
 set att_pad_y [at_y kird_att 0 [lindex $att_pin(vhys) 1]]
-vwire m3 $dec_column(vhys) $vhys_y $dec_pin_y(vhys)
-via2 $dec_column(vhys) $vhys_y
 hwire m2 $vhys_y $dec_column(vhys) $att_vhys_x
 via2 $att_vhys_x $vhys_y
 vwire m3 $att_vhys_x $att_pad_y $vhys_y
@@ -310,20 +293,15 @@ set vref_sw_bottom 5.0
 set pwr_vref_sw_y [at_y kird_pwr 0 14.0]
 set pwr_left [at_x kird_pwr 0 0]
 
+lassign $dec_vref_sw dec_vref_sw_x dec_vref_sw_y
 via2_across $att_vref_sw_x $att_vref_sw_y
-vwire m3 $att_vref_sw_x $vref_sw_bottom $vref_sw_y
-via2 $att_vref_sw_x $vref_sw_y
-hwire m2 $vref_sw_y [lindex $dec_vref_sw 0] $att_vref_sw_x
-via2 {*}[list [lindex $dec_vref_sw 0] $vref_sw_y]
-vwire m3 [lindex $dec_vref_sw 0] $vref_sw_y [lindex $dec_vref_sw 1]
-via1 {*}$dec_vref_sw
-via2 {*}$dec_vref_sw
+riser $att_vref_sw_x $vref_sw_bottom $vref_sw_y
+hwire m2 $vref_sw_y $dec_vref_sw_x $att_vref_sw_x
+riser $dec_vref_sw_x $vref_sw_y $dec_vref_sw_y
+via1 $dec_vref_sw_x $dec_vref_sw_y
 
-via2 $att_vref_sw_x $vref_sw_bottom
 hwire m2 $vref_sw_bottom $vref_sw_left $att_vref_sw_x
-via2 $vref_sw_left $vref_sw_bottom
-vwire m3 $vref_sw_left $vref_sw_bottom $pwr_vref_sw_y
-via2 $vref_sw_left $pwr_vref_sw_y
+riser $vref_sw_left $vref_sw_bottom $pwr_vref_sw_y
 hwire m2 $pwr_vref_sw_y $vref_sw_left [expr {$pwr_left + 0.5}]
 
 # ---------------------------------------------------------------- supplies
@@ -339,8 +317,9 @@ rect m4 0.5 [lindex $vss_channel 0] [expr {$macro_width - 0.5}] [lindex $vss_cha
 rect m4 0.5 0 3.0 [expr {[lindex $vss_channel 1] + 16.0}]
 set vss_right [expr {$macro_width - 3.0}]
 set vss_upper {162.5 164.5}
-rect m4 $vss_right 0 [expr {$macro_width - 0.5}] [lindex $vss_upper 1]
-rect m4 42.0 {*}[list [lindex $vss_upper 0] [expr {$macro_width - 0.5}] [lindex $vss_upper 1]]
+lassign $vss_upper vss_upper_bottom vss_upper_top
+rect m4 $vss_right 0 [expr {$macro_width - 0.5}] $vss_upper_top
+rect m4 42.0 $vss_upper_bottom [expr {$macro_width - 0.5}] $vss_upper_top
 
 # attenuator's ring, bottom and top
 set att_bottom_ring [at_y kird_att 0 0.53]
@@ -371,11 +350,10 @@ via4_stack {*}$bias_vss m1
 set pwr_vss [list 43.0 [at_y kird_pwr 0 18.0]]
 rect m2 [at_x kird_pwr 34.85 0] [expr {[lindex $pwr_vss 1] - 0.25}] 43.2 [expr {[lindex $pwr_vss 1] + 0.25}]
 via4_stack {*}$pwr_vss m2
-rect m4 42.0 [lindex $vss_upper 0] 44.0 [expr {[lindex $pwr_vss 1] + 0.2}]
+rect m4 42.0 $vss_upper_bottom 44.0 [expr {[lindex $pwr_vss 1] + 0.2}]
 
 # kird_ctrl's vss stripe, down onto the upper strap
-set ctrl_vss_stripe [list [at_x kird_ctrl 17.83 0] [at_x kird_ctrl 19.43 0]]
-rect m4 {*}[list [lindex $ctrl_vss_stripe 0] [lindex $vss_upper 0] [lindex $ctrl_vss_stripe 1] [at_y kird_ctrl 0 6.0]]
+rect m4 [at_x kird_ctrl 17.83 0] $vss_upper_bottom [at_x kird_ctrl 19.43 0] [at_y kird_ctrl 0 6.0]
 
 # VDD
 set vdd_top [expr {$macro_height - 0.5}]

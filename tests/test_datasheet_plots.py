@@ -234,6 +234,11 @@ def test_trip_rows():
 
 # the whole script
 
+def plot_runs(runs, doc, *names):
+    """The plots from the runs already under runs, with no simulation."""
+    return plots.main(["--no-sim", "--runs", str(runs), "--doc", str(doc), *names])
+
+
 def runs_tree(folder):
     copy(TRIP, folder / "datasheet_trip/spec/trip/tt")
     noise = copy(NOISE, folder / "datasheet_noise/spec/noise/tt_temp_125.0")
@@ -244,7 +249,7 @@ def runs_tree(folder):
 
 def test_plots_from_cases(tmp_path, capsys):
     runs = runs_tree(tmp_path / "runs")
-    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "trip", "noise"]) == 0
+    assert plot_runs(runs, tmp_path, "trip", "noise") == 0
     for name in ("trip", "noise"):
         assert (tmp_path / f"datasheet_{name}.png").stat().st_size > 10_000
     assert "rise_v: 0.75" in capsys.readouterr().out
@@ -253,13 +258,13 @@ def test_plots_from_cases(tmp_path, capsys):
 def test_noise_plot_refuses_other_spectrum(tmp_path, capsys):
     runs = runs_tree(tmp_path / "runs")
     edit(runs / "datasheet_noise/spec/noise/tt_temp_125.0/run.log", "9.9999500000e+01", "1.2e+02")
-    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "noise"]) == 1
+    assert plot_runs(runs, tmp_path, "noise") == 1
     assert "integrates to 100.0 uV" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
 
 
 def test_missing_runs_fail(tmp_path, capsys):
-    assert plots.main(["--no-sim", "--runs", str(tmp_path), "--doc", str(tmp_path)]) == 1
+    assert plot_runs(tmp_path, tmp_path) == 1
     assert "datasheet_trip/spec/trip is missing" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
 
@@ -302,7 +307,7 @@ def fd_run(runs, errors=0):
 def test_fd_plot_from_case(tmp_path, capsys):
     runs = tmp_path / "runs"
     fd_run(runs)
-    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "fd"]) == 0
+    assert plot_runs(runs, tmp_path, "fd") == 0
     assert (tmp_path / "datasheet_fd.png").stat().st_size > 10_000
     assert "tt: -20.5 to -11.2 ns" in capsys.readouterr().out
 
@@ -310,7 +315,7 @@ def test_fd_plot_from_case(tmp_path, capsys):
 def test_fd_plot_refuses_a_run_with_errors(tmp_path, capsys):
     runs = tmp_path / "runs"
     fd_run(runs, errors=2)
-    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "fd"]) == 1
+    assert plot_runs(runs, tmp_path, "fd") == 1
     assert "bit errors" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
 
@@ -319,7 +324,7 @@ def test_fd_plot_needs_its_common_mode(tmp_path, capsys):
     runs = tmp_path / "runs"
     folder = fd_run(runs)
     folder.rename(folder.with_name("tt_rate_5000000.0_vcm_3.0"))
-    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "fd"]) == 1
+    assert plot_runs(runs, tmp_path, "fd") == 1
     assert "no pattern run at vcm 2.5" in capsys.readouterr().err
 
 
@@ -349,7 +354,7 @@ def wake_run(runs, releases=(5e-6, 12e-6, 21e-6, 37e-6), delays=(2.4e-6, 2.2e-6,
 def test_wake_plot_from_case(tmp_path, capsys):
     runs = tmp_path / "runs"
     wake_run(runs)
-    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "wake"]) == 0
+    assert plot_runs(runs, tmp_path, "wake") == 0
     assert (tmp_path / "datasheet_wake.png").stat().st_size > 10_000
     assert "tt_vdd_1.8: 2400" in capsys.readouterr().out
 
@@ -357,7 +362,7 @@ def test_wake_plot_from_case(tmp_path, capsys):
 def test_wake_plot_needs_every_release(tmp_path, capsys):
     runs = tmp_path / "runs"
     wake_run(runs, releases=(5e-6, 12e-6, 21e-6, 43e-6))
-    assert plots.main(["--no-sim", "--runs", str(runs), "--doc", str(tmp_path), "wake"]) == 1
+    assert plot_runs(runs, tmp_path, "wake") == 1
     assert "3 releases of PD before the bus turns dominant, expected 4" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
 

@@ -163,7 +163,7 @@ With the reset devices in kird_bias, vbp reaches its value sooner after release,
 
 ## Macro layout: the flow's own copy of buf_16
 
-The first DRC of the whole macro (`signoff run signoff/kird_macro.toml --only drc`) found two licon.8a errors in Magic's rules, both inside the buf_16 that drives en_n in the routed kird_ctrl. The stock flow merges its platform's own copy of the sky130_fd_sc_hd layouts into 6_final.gds, and that copy is older than the kit's: its buf_16 fails licon.8a on its own in Magic, while the kit's buf_16 passes. The Makefile now hands the flow the kit's GDS (GDS_FILES), so the routed block carries the kit's cells. The placement, the routing and the write_cdl netlist came out the same, and the flow's figures did not move.
+The first DRC of the whole macro (`signoff run signoff/kird_macro.toml --only drc`) found two licon.8a errors in Magic's rules, both inside the buf_16 that drives en_n in the routed kird_ctrl. The stock flow merges its platform's own copy of the sky130_fd_sc_hd layouts into 6_final.gds, and that copy is older than the kit's: its buf_16 fails licon.8a on its own in Magic, while the kit's buf_16 passes. flow/config.mk now sets GDS_FILES to the kit's GDS, with override because the platform's configuration is read after it, so the routed block carries the kit's cells. The placement, the routing and the write_cdl netlist came out the same, and the flow's figures did not move.
 
 ## Macro layout: wire corners and via stacks
 
