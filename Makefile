@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := kird_att kird_bias kird_pre kird_dec kird_pwr
+LEAVES := kird_att kird_bias kird_pre kird_dec kird_pwr kird_gap
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 # xschem needs a writable ~/.xschem, and runs started together share the undo store unless it is kept in memory
@@ -29,21 +29,34 @@ $(VENV_STAMP): requirements.txt
 demo: requirements all
 	signoff sim signoff/kird.toml pattern --corner tt
 
-# Unit tests, then every sign-off configuration
+# Unit tests and every sign-off configuration, side by side: signoff runs each configuration
+# in build/signoff/NAME and plants its faults in copies, so the runs share nothing. Each run's
+# output is kept in build/signoff/NAME.log and printed in turn once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: requirements all
-	python3 -m pytest -q tests
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/signoff
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); rm -f build/signoff/$$name.log build/signoff/$$name.rc; \
+		( signoff run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.rc ) & \
+	done; \
+	python3 -m pytest -q tests; tests=$$?; \
+	wait; failed=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/signoff/$$name.log; \
+		test "$$(cat build/signoff/$$name.rc 2>/dev/null)" = 0 || { echo "signoff run $$config failed"; failed=1; }; \
+	done; \
+	test $$tests = 0 && test $$failed = 0
 
 # Every bench at the crossings of the corners, the trips over mismatch at both common-mode ends; outside CI
 CROSSINGS := --corner ss_reslow,ff_reshigh
 crossings: requirements all
-	signoff sim benches/crossings/kird.toml trip delay noise supply powerdown wake startup bus pattern $(CROSSINGS)
+	signoff sim benches/crossings/kird.toml trip delay noise supply powerdown wake startup bus pattern gap frame stability $(CROSSINGS)
 	signoff sim benches/crossings/kird_att.toml att $(CROSSINGS)
 	signoff sim benches/crossings/kird_pre.toml pre $(CROSSINGS)
 	signoff sim benches/crossings/kird_dec.toml dec $(CROSSINGS)
 	signoff sim benches/crossings/kird_bias.toml bias $(CROSSINGS)
 	signoff sim benches/crossings/kird_pwr.toml pwr $(CROSSINGS)
+	signoff sim benches/crossings/kird_gap.toml gap $(CROSSINGS)
 	signoff sim benches/crossings/kird_macro.toml delay $(CROSSINGS)
 
 # Datasheet plots in doc/ from their own signoff sim runs at tt (and ss_cold), about 13 minutes; outside CI
@@ -62,7 +75,7 @@ build/xschem/%.spice: xschem/%.sch
 # Layouts: each Magic script draws its block from the kit's device generators, and
 # layout/kird.tcl places the blocks and the routed kird_ctrl as the macro
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := kird_att kird_bias kird_pre kird_dec kird_pwr
+DRAWN := kird_att kird_bias kird_pre kird_dec kird_pwr kird_gap
 layout: $(DRAWN:%=build/layout/%.gds) build/layout/kird.gds
 
 # The integrator's LEF abstract of the macro, pins and obstructions
@@ -93,7 +106,7 @@ FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/kird_ctrl/base
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 ctrl: $(FLOW_WORK)/kird_ctrl.spice
 
-$(FLOW_RESULTS)/6_final.odb: rtl/kird_ctrl.sv flow/config.mk flow/kird_ctrl.sdc
+$(FLOW_RESULTS)/6_final.odb: rtl/kird_ctrl.sv flow/config.mk flow/kird_ctrl.sdc flow/kird_ctrl_pins.tcl
 	rm -rf $(addprefix $(FLOW_WORK)/,logs objects reports results)
 	@mkdir -p $(FLOW_WORK)
 	TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) \
@@ -104,12 +117,13 @@ $(FLOW_RESULTS)/6_final.odb: rtl/kird_ctrl.sv flow/config.mk flow/kird_ctrl.sdc
 $(FLOW_RESULTS)/6_final.gds: $(FLOW_RESULTS)/6_final.odb ;
 build/layout/kird.gds: $(DRAWN:%=build/layout/%.gds) $(FLOW_RESULTS)/6_final.gds layout/draw.tcl
 
-# spice/kird.spice wires the subcircuit by this port order
-CTRL_PORTS := .SUBCKT kird_ctrl done en en_n idle idle_raw pd VSS VDD
+# spice/kird.spice wires the subcircuit by this port order; write_cdl wraps the line with '+'
+CTRL_PORTS := .SUBCKT kird_ctrl busidle done en en_n expired gap[0] gap[1] gap[2] idle idle_raw pd run sel[0] sel[1] sel[2] sel[3] sel[4] VSS VDD
 $(FLOW_WORK)/kird_ctrl.spice: $(FLOW_RESULTS)/6_final.odb flow/flow_cdl.tcl
 	FLOW_RESULTS=$(FLOW_RESULTS) KIT_SPICE=$(KIT_SPICE) OUT=$@ openroad -no_init -no_splash -exit -threads 1 flow/flow_cdl.tcl > $(FLOW_WORK)/cdl.log 2>&1 \
 		|| { cat $(FLOW_WORK)/cdl.log; exit 1; }
-	@grep -qxF '$(CTRL_PORTS)' $@ || { echo "$@ does not begin with '$(CTRL_PORTS)'"; rm -f $@; exit 1; }
+	@sed -e ':a' -e 'N;$$!ba' -e 's/\n+ / /g' $@ | grep -qxF '$(CTRL_PORTS)' \
+		|| { echo "$@ does not begin with '$(CTRL_PORTS)'"; rm -f $@; exit 1; }
 
 clean:
 	rm -rf build

@@ -7,10 +7,11 @@ vvdd vdda 0 pwl(0 0 100u {vdd})
 * en_n low: awake all through the ramp, as after a power-up with PD low
 xbias vdda 0 vbp 0 kird_bias
 
-* vbp loads: the tail units of kird_pre and kird_dec, the timer source of kird_pwr (w 1)
+* vbp loads: the tail units of kird_pre and kird_dec, the tails of kird_gap, the timer source of kird_pwr (w 1)
 * and the estimated wire between the blocks
 .include vbp_mirrors.spice
 xmirrors vdda vbp vbp_mirrors
+xgap_loads vdda vbp vbp_gap_loads
 xpwr 0 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 cw_vbp vbp 0 30f
 

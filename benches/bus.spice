@@ -1,7 +1,7 @@
 KIRD bus interface: input resistance of each line, powered and powered down, and the taps at 5 V
 .include ../spice/kird.spice
 .include rig.spice
-.param vdd=1.8 vref=1.2 vcm=2.5
+.param vdd=1.8 vref=1.2 vcm=2.5 gap=1
 
 vvdd vdd 0 {vdd}
 vpd pd_drive 0 0

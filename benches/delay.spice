@@ -2,7 +2,7 @@ KIRD delay: 0 to 2 V and 2 to 0 V differential steps to IDLE
 .include ../spice/kird.spice
 .include rig.spice
 .include bus_drive.spice
-.param vdd=1.8 vref=1.2 vcm=2.5
+.param vdd=1.8 vref=1.2 vcm=2.5 gap=1
 
 vdrive drive 0 pwl(0 0 2u 0 2.02u 2 5u 2 5.02u 0)
 vvdd vdd 0 {vdd}

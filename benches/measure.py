@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures that ngspice's .meas can't give: bit errors and bit symmetry over a CAN pattern, and reference settling."""
+"""Figures that ngspice's .meas can't give: bit errors and bit symmetry over a CAN pattern, BUSIDLE over a
+frame and its gap, and reference settling."""
 
 import argparse
 import sys
@@ -126,6 +127,50 @@ def recessive_widths(time, drive, idle, supply, rate, bits):
     return widths
 
 
+# BUSIDLE over a frame
+
+# Recessive bits that follow the ACK slot before the next start of frame can come
+END_OF_FRAME_BITS = 11
+
+
+def frame_assertions(time, drive, busidle, supply, rate):
+    """(rises inside the frame, rises in the gap after it) of BUSIDLE across half the supply.
+
+    The drive must start recessive and carry a frame and then one more start of frame: at least
+    three dominant stretches, the last one after a recessive gap of END_OF_FRAME_BITS or more, and
+    no recessive run inside the frame longer than five bits. The frame runs from the first
+    dominant edge to the end of the last dominant bit before the gap (the ACK slot), and the gap
+    from there to the second start of frame. A rise before the first start of frame is the idle
+    bus's own and is not counted.
+    """
+    if rate <= 0:
+        raise MeasureError("the rate must be positive")
+    if drive.max() - drive.min() < 0.5:
+        raise MeasureError("the drive never changes level, so there is no frame")
+    threshold = (drive.max() + drive.min()) / 2
+    if drive[0] > threshold:
+        raise MeasureError("the drive must start recessive, on an idle bus")
+    period = 1.0 / rate
+    edges = crossings(time, drive, threshold)
+    dominant = [t for t, sense in edges if sense > 0]
+    recessive = [t for t, sense in edges if sense < 0]
+    if len(dominant) < 3 or len(recessive) < len(dominant) - 1:
+        raise MeasureError("the drive holds no frame followed by another start of frame")
+    start, second_start = dominant[0], dominant[-1]
+    frame_end = max(t for t in recessive if t < second_start)
+    gap_bits = (second_start - frame_end) / period
+    if gap_bits < END_OF_FRAME_BITS - 0.5:
+        raise MeasureError(f"the gap after the frame is {gap_bits:.2f} bits, shorter than the end of frame")
+    runs = [(up - down) / period for down, up in zip(recessive, dominant[1:]) if down < frame_end]
+    if runs and max(runs) > 5.5:
+        raise MeasureError(f"a recessive run inside the frame is {max(runs):.2f} bits, longer than stuffing allows")
+
+    rises = [t for t, sense in crossings(time, busidle - supply / 2, 0.0) if sense > 0]
+    inside = sum(1 for t in rises if start < t <= frame_end)
+    in_gap = sum(1 for t in rises if frame_end < t <= second_start)
+    return inside, in_gap
+
+
 # reference start-up
 
 def settling(time, current, enable, supply, typical, band=0.05, tail=500e-9):
@@ -194,6 +239,9 @@ def main(argv=None):
     pattern.add_argument("data")
     pattern.add_argument("--rate", type=float, required=True)
     pattern.add_argument("--bits", default=CAN_PATTERN)
+    frame = kinds.add_parser("frame")
+    frame.add_argument("data")
+    frame.add_argument("--rate", type=float, required=True)
     startup = kinds.add_parser("startup")
     startup.add_argument("data")
     startup.add_argument("--typical", type=float, required=True)
@@ -215,6 +263,11 @@ def main(argv=None):
             else:
                 print(f"symmetry_short_ns = {min(widths) * 1e9:.2f}")
                 print(f"symmetry_long_ns = {max(widths) * 1e9:.2f}")
+        elif args.kind == "frame":
+            table = read_table(args.data, ["time", "drive", "busidle", "supply"])
+            inside, in_gap = frame_assertions(table["time"], table["drive"], table["busidle"], table["supply"], args.rate)
+            print(f"frame_inside = {inside}")
+            print(f"frame_gap = {in_gap}")
         else:
             table = read_table(args.data, ["time", "iref", "pd", "supply"])
             releases, why = settling(table["time"], table["iref"], table["pd"], table["supply"], args.typical)

@@ -2,7 +2,7 @@ KIRD noise: bus-referred differential noise of the chain up to the decision, at 
 .include ../spice/kird.spice
 .include rig.spice
 .include bus_drive.spice
-.param vdd=1.8 vref=1.2 vcm=2.5
+.param vdd=1.8 vref=1.2 vcm=2.5 gap=1
 
 vvdd vdd 0 {vdd}
 vdrive drive 0 dc 0.65 ac 1

@@ -4,6 +4,7 @@ KIRD function: the 20-bit CAN pattern, with bit errors, extra IDLE edges and rec
 .include bus_drive.spice
 .include can_pattern.spice
 .param vdd=1.8 vref=1.2 vcm=2.5 rate=1e6 tstart=0
+.param gap={rate > 5e5 ? 1 : 5}
 
 vvdd vdd 0 {vdd}
 vpd pd_drive 0 0

@@ -2,7 +2,7 @@ KIRD power-down current: PD high, recessive then dominant bus
 .include ../spice/kird.spice
 .include rig.spice
 .include bus_drive.spice
-.param vdd=1.8 vref=1.2 vcm=2.5
+.param vdd=1.8 vref=1.2 vcm=2.5 gap=1
 
 vvdd vdd 0 {vdd}
 vpd pd_drive 0 {vdd}

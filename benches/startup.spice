@@ -2,7 +2,7 @@ KIRD reference start-up: a 100 us supply ramp with PD low, then PD pulses of 1, 
 .include ../spice/kird.spice
 .include rig.spice
 .include bus_drive.spice
-.param vdd=1.8 vref=1.2 vcm=2.5
+.param vdd=1.8 vref=1.2 vcm=2.5 gap=1
 
 * The ramp has no fast edge, so only the start-up circuit can bring the reference up. PD is
 * released at 121, 129 and 144 us, each release followed by 5 us awake.

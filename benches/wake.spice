@@ -2,7 +2,7 @@ KIRD wake-up: PD releases onto a recessive bus, from the operating point and fro
 .include ../spice/kird.spice
 .include rig.spice
 .include bus_drive.spice
-.param vdd=1.8 vref=1.2 vcm=2.5
+.param vdd=1.8 vref=1.2 vcm=2.5 gap=1
 
 vvdd vdd 0 {vdd}
 
@@ -17,7 +17,7 @@ vpd pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.005u 0
 vdrive drive 0 pwl(0 0 45u 0 45.02u 2)
 
 .control
-save v(idle) v(pd) v(vdd) v(drive)
+save v(idle) v(busidle) v(pd) v(vdd) v(drive)
 tran 1n 58u 0 5n
 let half = v(vdd)[0]/2
 
@@ -49,14 +49,18 @@ else
   echo "no wake-up figure: IDLE was low at the end of a release"
 end
 
-* IDLE while powered down, and through the wake-up onto the dominant bus
+* IDLE while powered down, and through the wake-up onto the dominant bus. BUSIDLE over the whole
+* run: no awake stretch on the recessive bus lasts 6 us, the shortest timeout.
 meas tran asleep max v(idle) from=0 to=5u
 meas tran dominant max v(idle) from=43.1u to=58u
+meas tran busidle_max max v(busidle) from=0 to=58u
 if time[length(time) - 1] > 57.99e-6
   let idle_low_pct = asleep/v(vdd)[0]*100
   print idle_low_pct
   let idle_low_pct = dominant/v(vdd)[0]*100
   print idle_low_pct
+  let busidle_low_pct = busidle_max/v(vdd)[0]*100
+  print busidle_low_pct
 
   * PD, IDLE and the bus drive on a 50 ns grid for the datasheet plots
   set wr_singlescale

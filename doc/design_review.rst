@@ -10,8 +10,9 @@ circuit added cases 11 to 14. A reading of the drawn core, the model and the
 logic, and of the plan's sections beyond the specification (the whole macro
 drawn, and a low-power mode), added cases 15 to 19. A reading of the drawn
 reference and power blocks, driven by stimuli that the benches did not use,
-added case 20. From case 15 on, the numbers run one ahead of the review's own,
-so case 16 is its finding 15.
+added case 20, and the same reading of the plan's bus-idle timer added cases 21
+to 24. From case 15 on, the numbers run one ahead of the review's own, so case
+16 is its finding 15 and case 24 its finding 23.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +224,54 @@ so case 16 is its finding 15.
      - wakeup and bias_start (benches/wake.spice, benches/startup.spice);
        the crossings and 30 mismatch samples at ss_cold and ff_hot in
        doc/crossings.md
+   * - 21
+     - The timeout's spread was worked with res_high_po at ±10%. The kit's res
+       corners move it ±12.5%, and its temperature term gives -2.9% at -40 C
+       and +6.1% at 125 C, so R C alone spans 0.756 to 1.332 of nominal. With
+       a window of 6 to 12 bit times and 5% of mismatch, the 1 Mbit/s setting
+       passes 12 bits once IDLE's delay and the comparator's are added, and a
+       fixed delay cannot be folded into a nominal that every setting shares.
+     - blocks the timeout rows
+     - The window is 6 to 13 bit times around a nominal of 8.6. Every
+       mismatch term together stays within 3% at 3σ, and the fixed delays
+       within 0.5 us.
+     - gap_timeout_1m to gap_timeout_83k (benches/gap.spice), and gap_timeout
+       over 30 mismatch samples on kird_gap alone (signoff/kird_gap.toml)
+   * - 22
+     - The timer's V-to-I amplifier closes a loop through the gates of the
+       mirror bank, whose capacitance changes twelvefold with GAP, and no row
+       judged its stability.
+     - a required row missing
+     - A phase-margin row of the loop at the fastest and the slowest setting,
+       at every corner and both temperature ends, taken from the closed loop
+       between the amplifier's two inputs on the extracted macro.
+     - gap_stability (benches/gap_stability.spice)
+   * - 23
+     - An 80 x 80 um block holds only about 250 kOhm of res_high_po next to
+       its capacitor and comparator, which forces at most 0.22 V and makes a
+       6 mV amplifier offset 2.7% of the timeout. On the slowest setting the
+       charging current is about 30 nA at ss, res high and 125 C, where
+       0.3 nA of reset-switch leakage moves the timeout by 1%.
+     - budget error
+     - The capacitor sits on metal 3 over the resistor row and part of the
+       mirror row, R is 16 units of about 60 kOhm (about 1 MOhm) with 0.454 V
+       forced, so the amplifier's offset counts half as much, the reset switch
+       has l 2 um and leaks 24.5 pA at ff and 125 C (0.07% of the slowest
+       charging current), and the mirror units are switched at their gates.
+       The block came out 80 x 141 um, and the 80 x 80 um of the plan stays
+       open in signoff/pending.
+     - gap_timeout_83k at 125 C, gap_timeout on kird_gap alone over 30
+       mismatch samples, and the block's figures in doc/design_notes.md
+   * - 24
+     - With BUSIDLE high, setting GAP to 0 cuts kird_gap's bias and leaves
+       expired undriven, so BUSIDLE = idle · expired stays high. In
+       power-down expired comes from the collapsed vdda side into always-on
+       gates and floats, and the decode's cells add their leakage to the
+       power-down current.
+     - blocks the feature; risks the power-down row
+     - kird_gap holds expired low while en is low or sel[4] is low, and an
+       NMOS gated by en_n holds it low from the always-on side in power-down.
+       BUSIDLE = idle · expired · on, and the power-down current is measured
+       with the decode in place and GAP at its fastest setting.
+     - logic_bench (every GAP value, GAP changed while BUSIDLE is high, the
+       fault busidle_ignores_on), busidle_low, powerdown_current

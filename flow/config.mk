@@ -6,6 +6,7 @@ export DESIGN_NAME = kird_ctrl
 export PLATFORM = sky130hd
 export VERILOG_FILES = $(KIRD_ROOT)/rtl/kird_ctrl.sv
 export SDC_FILE = $(KIRD_ROOT)/flow/kird_ctrl.sdc
+export IO_CONSTRAINTS = $(KIRD_ROOT)/flow/kird_ctrl_pins.tcl
 export WORK_HOME = $(KIRD_ROOT)/build/flow
 export NUM_CORES = 1
 

@@ -10,16 +10,21 @@ set_input_delay $io_delay -clock virtual [all_inputs]
 set_output_delay $io_delay -clock virtual [all_outputs]
 
 # Input edges
-# done and idle_raw come from small inverters in kird_pwr and kird_dec, and PD
-# from standard cells outside the macro.
+# done and idle_raw come from small inverters in kird_pwr and kird_dec, expired
+# from the comparator of kird_gap, and PD and GAP from outside the macro.
 set_input_transition 0.4 [all_inputs]
 
 # Output loads, in pF
-# en_n drives the header gate and its wire, idle the IDLE pin (an inv_4 input
-# and 50 fF), en the enable gates in kird_dec and its wire.
+# en_n drives the header gate and its wire, idle and busidle their pins (an inv_4
+# input and 50 fF each), en the enable gates in kird_dec and its wire. run drives
+# the reset gate, an inverter and about 150 um of wire in kird_gap, and each sel
+# the gate switches of its mirror units.
 set_load 0.22 [get_ports en_n]
 set_load 0.06 [get_ports idle]
 set_load 0.04 [get_ports en]
+set_load 0.03 [get_ports run]
+set_load 0.02 [get_ports sel*]
+set_load 0.06 [get_ports busidle]
 
 # The flow sizes drivers only against slew and capacitance limits, and the
 # library's 1.5 ns left minimum cells on en and idle. A 0.5 ns limit at the

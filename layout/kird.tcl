@@ -6,13 +6,12 @@ source [file join $root layout draw.tcl]
 set strip_width 0.3
 set wire 0.3
 set half_wire [expr {$wire / 2.0}]
-set macro_width 320
 set macro_height 218
 
 # Block layouts, read as they were written
 gds readonly true
 foreach gds [list build/layout/kird_att.gds build/layout/kird_pre.gds build/layout/kird_dec.gds \
-        build/layout/kird_bias.gds build/layout/kird_pwr.gds \
+        build/layout/kird_bias.gds build/layout/kird_pwr.gds build/layout/kird_gap.gds \
         build/flow/results/sky130hd/kird_ctrl/base/6_final.gds] {
     gds read [file join $root $gds]
 }
@@ -35,6 +34,29 @@ foreach name {canh canl vhys vref_sw taph tapl} {
     set att_pin($name) [label_position kird_att $name]
 }
 
+# kird_gap's pins, and its size, which sets the macro's width
+set gap_nets {vdda vss vref_sw vbp run sel[4] sel[3] sel[2] sel[1] sel[0] en en_n expired}
+foreach name $gap_nets {
+    set gap_pin($name) [label_position kird_gap $name]
+}
+load kird_gap
+select top cell
+box values 0 0 1um 1um
+set per_um [lindex [box values] 2]
+select top cell
+lassign [box values] gap_x1 gap_y1 gap_x2 gap_y2
+set gap_width [expr {($gap_x2 - $gap_x1) / double($per_um)}]
+set gap_height [expr {($gap_y2 - $gap_y1) / double($per_um)}]
+set gap_offset [list [expr {$gap_x1 / double($per_um)}] [expr {$gap_y1 / double($per_um)}]]
+
+# kird_gap stands right of kird_ctrl, its top below kird_ctrl's bottom edge and the VSS strap
+# under it, and the macro ends just past it
+set gap_left 322.0
+set gap_top 156.0
+set gap_origin_x [expr {$gap_left - [lindex $gap_offset 0]}]
+set gap_origin_y [expr {$gap_top - $gap_height - [lindex $gap_offset 1]}]
+set macro_width [expr {ceil($gap_left + $gap_width + 6.0)}]
+
 cellname create kird
 load kird
 
@@ -50,8 +72,9 @@ set placement {
     kird_bias  180          99.925   184.6
     kird_pwr   0            6.0      170.0
     kird_ctrl  0            262.0    160.0
+    kird_gap   0            $gap_origin_x $gap_origin_y
 }
-foreach {block orient x y} $placement {
+foreach {block orient x y} [subst $placement] {
     box values 0 0 0 0
     set id [getcell $block $orient child 0 0 parent [fmt $x]um [fmt $y]um]
     select cell $id
@@ -221,6 +244,7 @@ set ctrl_right [at_x kird_ctrl 50 0]
 set ctrl_en_y [at_y kird_ctrl 0 24.82]
 set ctrl_pd_y [at_y kird_ctrl 0 23.46]
 set ctrl_idle_y [at_y kird_ctrl 0 23.46]
+set ctrl_busidle_y [at_y kird_ctrl 0 27.54]
 
 # done: straight down on second metal to its track
 vbar m2 $ctrl_done_x [expr {$ctrl_bottom + 0.8}] [expr {$ctrl_bottom - 0.5}] 0.14
@@ -244,7 +268,7 @@ via2 $dec_column(en) $track(en)
 
 # idle_raw: from the decision stage's column along its track, up the right side on second
 # metal, which crosses IDLE's pin, and into the top of kird_ctrl
-set idle_raw_right [expr {$macro_width - 4.0}]
+set idle_raw_right [expr {$ctrl_right + 4.0}]
 set idle_raw_top [expr {$ctrl_top + 2.5}]
 hwire m2 $track(idle_raw) $dec_column(idle_raw) $idle_raw_right
 vwire m2 $idle_raw_right $track(idle_raw) $idle_raw_top
@@ -313,7 +337,7 @@ hwire m2 $pwr_vref_sw_y $vref_sw_left [expr {$pwr_left + 0.5}]
 set vss_bottom_top 8.9
 rect m4 0 0 $macro_width $vss_bottom_top
 set vss_channel {99.0 102.0}
-rect m4 0.5 [lindex $vss_channel 0] [expr {$macro_width - 0.5}] [lindex $vss_channel 1]
+rect m4 0.5 [lindex $vss_channel 0] [expr {$gap_left - 6.6}] [lindex $vss_channel 1]
 rect m4 0.5 0 3.0 [expr {[lindex $vss_channel 1] + 16.0}]
 set vss_right [expr {$macro_width - 3.0}]
 set vss_upper {162.5 164.5}
@@ -372,7 +396,7 @@ set pwr_vdda [at kird_pwr 8.0 27.0]
 via4_stack {*}$pwr_vdda m2
 set vdda_x [lindex $pwr_vdda 0]
 rect m4 [expr {$vdda_x - 1.0}] [lindex $vdda_strap 0] [expr {$vdda_x + 1.0}] [expr {[lindex $pwr_vdda 1] + 0.2}]
-rect m4 [expr {$vdda_x - 1.0}] [lindex $vdda_strap 0] [at_x kird_dec 5.0 0] [lindex $vdda_strap 1]
+rect m4 [expr {$vdda_x - 1.0}] [lindex $vdda_strap 0] [expr {$gap_left - 5.3}] [lindex $vdda_strap 1]
 
 set pre_vdda [at kird_pre 76.0 9.3]
 vbar m1 [lindex $pre_vdda 0] [at_y kird_pre 0 6.3] [expr {[lindex $pre_vdda 1] + 0.3}] 0.4
@@ -387,6 +411,55 @@ set bias_vdda [at kird_bias 30.0 28.9]
 vbar m1 [lindex $bias_vdda 0] [at_y kird_bias 0 27.0] [at_y kird_bias 0 29.2] 0.4
 via4_stack {*}$bias_vdda m1
 vbar m4 [lindex $bias_vdda 0] [lindex $vdda_strap 0] [lindex $bias_vdda 1] 0.8
+
+# ---------------------------------------------------------------- kird_gap
+# Its signal pins are on its top edge. run, sel and expired rise on second metal to kird_ctrl's
+# right-edge pins and turn onto them on third metal. en and en_n come along their channel
+# tracks, rise beside the block and cross over to their pins on third metal. vref_sw and vbp
+# come the same way into its left edge, and vdda and VSS drop from fourth-metal straps.
+
+proc gap_at {name} {
+    lassign $::gap_pin($name) x y
+    return [list [expr {$::gap_origin_x + $x}] [expr {$::gap_origin_y + $y}]]
+}
+
+foreach {net local_y} {run 5.78 sel[4] 7.82 sel[3] 9.86 sel[2] 11.9 sel[1] 13.94 sel[0] 15.98 expired 18.02} {
+    lassign [gap_at $net] x y
+    set ctrl_y [at_y kird_ctrl 0 $local_y]
+    vwire m2 $x $y $ctrl_y
+    via2 $x $ctrl_y
+    hwire m3 $ctrl_y [expr {$ctrl_right - 1.0}] $x
+}
+
+set gap_pin_top [lindex [gap_at run] 1]
+foreach {net riser_x cross_y} [list en [expr {$gap_left - 2.5}] [expr {$gap_pin_top + 3.0}] \
+        en_n [expr {$gap_left - 1.5}] [expr {$gap_pin_top + 2.0}]] {
+    lassign [gap_at $net] x y
+    riser $riser_x $track($net) $cross_y
+    hwire m3 $cross_y $riser_x $x
+    via2 $x $cross_y
+    vwire m2 $x $y $cross_y
+}
+hwire m2 $track(en) $dec_column(en) [expr {$gap_left - 2.5}]
+hwire m2 $track(en_n) $ctrl_en_n_x [expr {$gap_left - 1.5}]
+
+foreach {net riser_x from_y} [list vbp [expr {$gap_left - 3.5}] $track(vbp) \
+        vref_sw [expr {$gap_left - 4.5}] $vref_sw_y] {
+    lassign [gap_at $net] x y
+    riser $riser_x $from_y $y
+    hwire m2 $y $riser_x [expr {$x + 0.3}]
+}
+hwire m2 $track(vbp) $pre_vbp_x [expr {$gap_left - 3.5}]
+hwire m2 $vref_sw_y $dec_vref_sw_x [expr {$gap_left - 4.5}]
+
+# vdda from its strap, VSS from the channel strap, each down a fourth-metal column
+foreach {net column_x strap_y} [list vdda [expr {$gap_left - 5.7}] [lindex $vdda_strap 0] \
+        vss [expr {$gap_left - 7.0}] [lindex $vss_channel 1]] {
+    lassign [gap_at $net] x y
+    vbar m4 $column_x [expr {min($y, $strap_y) - 0.3}] [expr {max($y, $strap_y) + 0.3}] 0.8
+    via4_stack $column_x $y m2
+    hwire m2 $y $column_x [expr {$x + 0.3}]
+}
 
 # ---------------------------------------------------------------- pins
 
@@ -411,8 +484,21 @@ vwire m3 $pd_x $ctrl_pd_y [expr {$macro_height - $half_wire}]
 hwire m3 $ctrl_pd_y $pd_x [expr {$ctrl_left + 1.0}]
 pin PD m3 [expr {$pd_x - 0.15}] [expr {$macro_height - 1.0}] [expr {$pd_x + 0.15}] $macro_height
 
-hwire m3 $ctrl_idle_y [expr {$ctrl_right - 1.0}] [expr {$macro_width - $half_wire}]
-pin IDLE m3 [expr {$macro_width - 1.0}] [expr {$ctrl_idle_y - 0.15}] $macro_width [expr {$ctrl_idle_y + 0.15}]
+foreach {net y} [list IDLE $ctrl_idle_y BUSIDLE $ctrl_busidle_y] {
+    hwire m3 $y [expr {$ctrl_right - 1.0}] [expr {$macro_width - $half_wire}]
+    pin $net m3 [expr {$macro_width - 1.0}] [expr {$y - 0.15}] $macro_width [expr {$y + 0.15}]
+}
+
+# GAP[2:0] up from kird_ctrl's top edge. They turn onto third metal below idle_raw's run
+# along the top, which they cross.
+set gap_turn [expr {$idle_raw_top - 1.5}]
+foreach {bit local_x} {0 35.19 1 37.03 2 38.87} {
+    set x [at_x kird_ctrl $local_x 0]
+    vbar m2 $x [expr {$ctrl_top - 0.6}] [expr {$gap_turn + 0.15}] 0.14
+    via2 $x $gap_turn
+    vwire m3 $x $gap_turn [expr {$macro_height - $half_wire}]
+    pin GAP\[$bit\] m3 [expr {$x - 0.15}] [expr {$macro_height - 1.0}] [expr {$x + 0.15}] $macro_height
+}
 
 pin VDD m4 0 [expr {$pwr_vdd_y - 1.0}] 2.6 $vdd_top
 # VSS's pin is the strap's left part, clear of the CANH and CANL pins that pass under it

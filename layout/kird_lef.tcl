@@ -10,7 +10,11 @@ set kird_ports {
     CANL input  signal
     VREF input  signal
     PD   input  signal
+    GAP[2] input  signal
+    GAP[1] input  signal
+    GAP[0] input  signal
     IDLE output signal
+    BUSIDLE output signal
     VDD  inout  power
     VSS  inout  ground
 }

@@ -16,8 +16,8 @@ set finger_table {
 }
 
 # Timing capacitor CT, as in the schematic (um)
-set cap_width  17.2
-set cap_length 17.2
+set cap_width  17.0
+set cap_length 17.0
 
 # Timer rows: device, cell, orientation, x, y and the net on each terminal.
 # Turned fingers (270) have their gate contact at the side and their right strip toward

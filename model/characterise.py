@@ -28,6 +28,9 @@ HIGH_COMMON_MODE = 3.0
 # nominal ratios, only to place sweeps and linearisation points
 RT, RI1, RI2 = 6, 11, 72
 
+# GAP as in the macro's benches: the bus-idle timer runs at its fastest setting
+GAP_SETTING = 1
+
 PERTURBATION = 0.01
 RAMP_RATE = 2e3          # V/s at the bus, as in the trip bench
 CHAIN_SPAN = 0.1         # V each side of the model's rising trip
@@ -63,7 +66,7 @@ def preamble(corner, title):
     return f"""{title}
 {corner.includes()}.include {ROOT / 'benches/rig.spice'}
 .include {ROOT / 'benches/bus_drive.spice'}
-.param vcm={BUS_COMMON_MODE}
+.param vcm={BUS_COMMON_MODE} gap={GAP_SETTING}
 vvdd vdd 0 {{vdd}}
 vpd pd_drive 0 0
 """
@@ -193,7 +196,7 @@ def check_macro(values, corner):
 
 ISLAND = """
 * bias: the macro's reference, power switch and bias blocks, with the routed logic giving en and en_n
-* and gating the decision copy's output onto the IDLE load
+* and gating the decision copy's output onto the IDLE load; its GAP pins and expired are tied low
 vvdd vdd 0 {vdd}
 vvref vref_source 0 {vref}
 rvref vref_source vref 100
@@ -201,7 +204,7 @@ vpd pd_drive 0 0
 rpd pd_drive pd 1k
 xbias vdda 0 vbp en_n kird_bias
 xpwr vdd vdda 0 vref vref_sw vbp en en_n done kird_pwr
-xctrl done en en_n logic_out dec_out pd 0 vdd kird_ctrl
+xctrl busidle_out done en en_n 0 0 0 0 logic_out dec_out pd run_out sel0 sel1 sel2 sel3 sel4 0 vdd kird_ctrl
 xlogic_load logic_out 0 0 vdd vdd logic_out_n sky130_fd_sc_hd__inv_4
 clogic_load logic_out 0 50f
 """
@@ -394,6 +397,67 @@ write dec_noise.raw
 
 # Whole chain
 
+TIMER_COPY = """
+* a copy of the bus-idle timer on the island, its selects and run from kit inverters: run low
+* for 100 us, while the V-to-I loop settles from its start with the mirror's gates at vdda, then
+* high until the end
+vsel_on sel_drive_on 0 0
+vsel_off sel_drive_off 0 {{vdd}}
+xinv_sel4 sel_drive_on 0 0 vdd vdd sel_b4 sky130_fd_sc_hd__inv_2
+xinv_sel3 sel_drive_{three} 0 0 vdd vdd sel_b3 sky130_fd_sc_hd__inv_2
+xinv_sel2 sel_drive_{two} 0 0 vdd vdd sel_b2 sky130_fd_sc_hd__inv_2
+xinv_sel1 sel_drive_{one} 0 0 vdd vdd sel_b1 sky130_fd_sc_hd__inv_2
+xinv_sel0 sel_drive_{zero} 0 0 vdd vdd sel_b0 sky130_fd_sc_hd__inv_2
+vrun run_drive 0 pwl(0 {{vdd}} 100u {{vdd}} 100.005u 0)
+xinv_run run_drive 0 0 vdd vdd run sky130_fd_sc_hd__inv_2
+xgap_copy vdda 0 vref_sw vbp run sel_b4 sel_b3 sel_b2 sel_b1 sel_b0 en en_n expired_copy kird_gap
+xexpired_load expired_copy 0 0 vdd vdd expired_n sky130_fd_sc_hd__inv_1
+"""
+
+# the design's timeout, 8.6 bit times of the selected rate, to size the runs
+NOMINAL_BITS = 8.6
+
+
+def characterise_timer(corner, gap):
+    """The timer copy's ramp rate, its taps and its own timeout on one GAP setting.
+
+    sel is the thermometer code of kird_ctrl: GAP = 1 sets all five, GAP = 5 only sel[4]. The
+    ramp rate is read between 10 and 60% of vth, clear of the reset's release and of the
+    comparator's input stage.
+    """
+    nominal = NOMINAL_BITS * model.GAP_BIT_TIME[gap]
+    end = 100e-6 + 1.8 * nominal
+    selected = {bit: "on" if bit >= gap - 1 else "off" for bit in range(4)}
+    circuit = TIMER_COPY.format(zero=selected[0], one=selected[1], two=selected[2], three=selected[3])
+    control = f"""
+.control
+tran {nominal / 2000:.4g} {end:.4g} 0 {nominal / 200:.4g}
+let half = v(vdd)[0]/2
+meas tran vset find v(xgap_copy.vset) at=99.9u
+meas tran vth find v(xgap_copy.vth) at=99.9u
+meas tran vr find v(xgap_copy.vr) at=99.9u
+meas tran started when v(run)=$&half rise=1
+meas tran expired when v(expired_copy)=$&half rise=1
+let low = 0.1*vth
+let high = 0.6*vth
+meas tran ramp_low when v(xgap_copy.vc)=$&low rise=1 td=100u
+meas tran ramp_high when v(xgap_copy.vc)=$&high rise=1 td=100u
+let slope = (high - low)/(ramp_high - ramp_low)
+print slope
+let block_timeout = expired - started
+print block_timeout
+.endc
+.end
+"""
+    log = simulate(corner, f"timer_gap{gap}",
+                   island_deck(corner, f"KIRD model: bus-idle timer, GAP = {gap}", circuit, control))
+    values = ngspice.scalars(log, ["vset", "vth", "vr", "slope", "block_timeout"])
+    if abs(values["vr"] - values["vset"]) > 0.01 * values["vset"]:
+        raise ngspice.SimulationError(f"timer_gap{gap}: the V-to-I loop had not settled when run rose "
+                                      f"(vr {values['vr']:.4f} V against vset {values['vset']:.4f} V)")
+    return values
+
+
 def chain_rise_trip(corner, centre):
     """Rising trip of the whole macro on a slow ramp through the model's prediction.
 
@@ -489,6 +553,15 @@ def main():
 
     # the whole chain at the bus common mode
     chain = chain_rise_trip(corner, rise)
+
+    # bus-idle timer: R C from the ramp on the fastest setting, then every setting from the mirror's
+    # unit ratios; the macro's gap bench gives the transistors' figure for each
+    fastest = characterise_timer(corner, 1)
+    timer = model.Timer.from_ramp(fastest["slope"], fastest["vset"], fastest["vth"])
+    figures.update({"gap_rc_us": timer.rc * 1e6, "gap_vset_v": timer.vset, "gap_vth_v": timer.vth,
+                    "gap1_block_timeout_us": fastest["block_timeout"] * 1e6})
+    for gap in model.GAP_UNITS:
+        figures[f"gap{gap}_timeout_model_bits"] = model.timeout_bits(timer, gap)
 
     figures.update({
         "rise_error_mv": model.rise_error(rise, chain) * 1e3,

@@ -1,4 +1,5 @@
-"""KIRD behavioural model: trips, hysteresis, delay, noise and the false-toggle rate from block parameters."""
+"""KIRD behavioural model: trips, hysteresis, delay, noise, the false-toggle rate and the bus-idle timeout from
+block parameters."""
 
 from dataclasses import dataclass
 
@@ -211,3 +212,33 @@ def false_toggle_rate(rise_level, chain_noise, bus_noise=BUS_NOISE_RMS, band=BUS
     """
     sigma = np.hypot(bus_noise, chain_noise)
     return float(rice_rate(rise_level, sigma, band))
+
+
+# Bus-idle timer. GAP selects the bit rate, and the mirror units that charge the timing capacitor
+# against the 24 units of the reference branch.
+GAP_BIT_TIME = {1: 1e-6, 2: 2e-6, 3: 4e-6, 4: 8e-6, 5: 12e-6}
+GAP_UNITS = {1: 24, 2: 12, 3: 6, 4: 3, 5: 2}
+REFERENCE_UNITS = 24
+
+
+@dataclass
+class Timer:
+    """The timer's own parameters: R C of the V-to-I resistor and the capacitor, and the divider
+    taps vset (forced across R) and vth (the comparator's threshold), both fractions of vref_sw."""
+    rc: float
+    vset: float
+    vth: float
+
+    @classmethod
+    def from_ramp(cls, slope, vset, vth, gap=1):
+        """R C from the capacitor's ramp rate at one setting: I = (N/Nref) vset/R, so slope = I/C."""
+        return cls(rc=GAP_UNITS[gap] / REFERENCE_UNITS * vset / slope, vset=vset, vth=vth)
+
+
+def timeout(timer, gap):
+    """Time from run rising to the ramp reaching vth: R C (vth/vset) (Nref/N)."""
+    return timer.rc * timer.vth / timer.vset * REFERENCE_UNITS / GAP_UNITS[gap]
+
+
+def timeout_bits(timer, gap):
+    return timeout(timer, gap) / GAP_BIT_TIME[gap]

@@ -26,7 +26,7 @@ import measure  # noqa: E402
 SCRIPT = "scripts/datasheet_plots.py"
 CONFIG = "signoff/kird.toml"
 LIMITS = ROOT / "signoff/kird.limits.toml"
-DRAWN = ("kird_att", "kird_bias", "kird_pre", "kird_dec", "kird_pwr")
+DRAWN = ("kird_att", "kird_bias", "kird_pre", "kird_dec", "kird_pwr", "kird_gap")
 
 # Every run has its own folder, build/signoff/datasheet_NAME. -j 2 keeps to two simulations at once.
 RUNS = {
@@ -36,6 +36,7 @@ RUNS = {
     "wake": ["wake", "--corner", "tt"],
     "mismatch": ["trip", "--corner", "tt"],
     "fd": ["pattern", "--corner", "tt,ss_cold", "--at", "rate=5e6"],
+    "frame": ["frame", "--corner", "tt", "--at", "rate=1e6"],
 }
 JOBS = 2
 
@@ -487,8 +488,36 @@ def plot_fd(runs, doc):
     return figures
 
 
+def plot_frame(runs, doc):
+    folders = bench_folders(runs, "frame", "frame")
+    if len(folders) != 1:
+        raise DataError(f"expected one frame run, found {len(folders)}")
+    folder = folders[0]
+    data = read_data(folder / "frame.txt", ["time", "v(drive)", "v(busidle)", "v(idle)", "supply"])
+    # measure.py, the bench's post command, counts BUSIDLE's assertions
+    log = folder / "post.log"
+    inside, in_gap = figure(log, "frame_inside"), figure(log, "frame_gap")
+    if inside != 0 or in_gap != 1:
+        raise DataError(f"{log}: BUSIDLE asserts {inside:g} times inside the frame and {in_gap:g} times in its gap")
+    rate = spice_number(run_params(folder)["rate"])
+    time_us = data["time"] * 1e6
+    fig, axes = plt.subplots(3, 1, figsize=(WIDTH, HEIGHT), dpi=DPI, sharex=True, height_ratios=(1, 1, 1))
+    axes[0].plot(time_us, data["v(drive)"], color="0.4")
+    axes[1].plot(time_us, data["v(idle)"], color="C0")
+    axes[2].plot(time_us, data["v(busidle)"], color="C1")
+    for axis, label in zip(axes, ("CANH - CANL (V)", "IDLE (V)", "BUSIDLE (V)")):
+        axis.set_ylabel(label, fontsize=7)
+        axis.grid(alpha=0.3)
+    axes[2].set_xlabel("Time (us)")
+    axes[2].set_xlim(time_us[0], time_us[-1])
+    finish(fig, doc / "datasheet_frame.png",
+           f"IDLE and BUSIDLE over a stuffed CAN frame and its gap at {rate / 1e6:g} Mbit/s (GAP = 1)",
+           run_view(folder), "frame", f"frame bench at {run_conditions(folder)}")
+    return {"assertions": f"{inside:g} inside the frame, {in_gap:g} in the gap"}
+
+
 PLOTS = {"trip": plot_trip, "delay": plot_delay, "noise": plot_noise, "wake": plot_wake, "mismatch": plot_mismatch,
-         "fd": plot_fd}
+         "fd": plot_fd, "frame": plot_frame}
 
 
 def main(argv=None):

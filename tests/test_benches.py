@@ -5,11 +5,15 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -78,6 +82,14 @@ WAKE_SLOW_LAST = wake_delays(2.0, 2.5, 3.0, 3.5)
 WAKE_SLOW_FIRST = wake_delays(3.5, 3.0, 2.5, 2.0)
 
 
+# BUSIDLE held at a quarter of the supply, whatever the timer
+BUSIDLE_STUCK = replace_line(STANDIN, "bbusidle ", "bbusidle BUSIDLE VSS V = 0.25*V(VDD)")
+
+# the loop's second pole at 500 kHz in place of 2 MHz, for a smaller phase margin
+assert "cpole2 pole2 vss 79.57747p" in STANDIN
+LOOP_SLOW = STANDIN.replace("cpole2 pole2 vss 79.57747p", "cpole2 pole2 vss 318.3099p")
+
+
 def idle_dropped(start, stop):
     """IDLE pulled to its floor between start and stop (us), whatever the bus and PD."""
     line = [line for line in STANDIN.splitlines() if line.startswith("bidle ")][0]
@@ -110,6 +122,15 @@ CASES = {
     "wake_drops": ("wake", WAKE_DROPS),
     "bus": ("bus", STANDIN),
     "bus_canl_open": ("bus", CANL_OPEN),
+    "wake_busidle_stuck": ("wake", BUSIDLE_STUCK),
+    "gap": ("gap", STANDIN),
+    "gap_slowest": ("gap", STANDIN, {"gap=1": "gap=5"}),
+    "gap_off": ("gap", STANDIN, {"gap=1": "gap=0"}),
+    "gap_stability": ("gap_stability", STANDIN),
+    "gap_stability_slow_pole": ("gap_stability", LOOP_SLOW),
+    "frame": ("frame", STANDIN),
+    "gap_wake": ("gap_wake", STANDIN),
+    "gap_wake_slowest": ("gap_wake", STANDIN, {"gap=1": "gap=5"}),
 }
 
 
@@ -119,16 +140,23 @@ class Run(NamedTuple):
     figures: dict
     failed: set
     log: str
+    folder: Path
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 FAILED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!")
 
 
-def deck(bench, standin):
-    """The bench with the kit's models, the standard cells and the stand-in in place of the macro."""
+def deck(bench, standin, edits=None):
+    """The bench with the kit's models, the standard cells and the stand-in in place of the macro.
+
+    edits replaces text in the deck's .param lines, to run it at another parameter value.
+    """
     lines = []
     for line in (BENCHES / f"{bench}.spice").read_text().splitlines():
+        if line.startswith(".param") and edits:
+            for old, new in edits.items():
+                line = line.replace(old, new)
         if line.strip() == ".include ../spice/kird.spice":
             lines += [f".lib {MODELS} tt", f".include {CELLS}", f".include {standin}", ".temp 27"]
         elif line.startswith(".include "):
@@ -139,12 +167,15 @@ def deck(bench, standin):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, bench, standin_text):
+def simulate(folder, bench, standin_text, edits=None):
     folder.mkdir()
     (folder / ".spiceinit").write_text(SPICEINIT)
     standin = folder / "kird_standin.spice"
     standin.write_text(standin_text)
-    (folder / f"{bench}.spice").write_text(deck(bench, standin))
+    text = deck(bench, standin, edits)
+    for old in edits or {}:
+        assert old not in text, f"{old} is still in the deck after the edit"
+    (folder / f"{bench}.spice").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{bench}.spice"], cwd=folder, capture_output=True, text=True,
                             timeout=300, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     log = result.stdout + result.stderr
@@ -155,7 +186,7 @@ def simulate(folder, bench, standin_text):
             figures.setdefault(match[1], []).append(float(match[2]))
         elif match := FAILED.match(line):
             failed.add(match[1])
-    return Run(figures, failed, log)
+    return Run(figures, failed, log, folder)
 
 
 class Runs:
@@ -214,6 +245,15 @@ wake_drops_and_returns = bench_run("wake_drops_and_returns")
 wake_drops = bench_run("wake_drops")
 bus = bench_run("bus")
 bus_canl_open = bench_run("bus_canl_open")
+wake_busidle_stuck = bench_run("wake_busidle_stuck")
+gap = bench_run("gap")
+gap_slowest = bench_run("gap_slowest")
+gap_off = bench_run("gap_off")
+gap_stability = bench_run("gap_stability")
+gap_stability_slow_pole = bench_run("gap_stability_slow_pole")
+frame = bench_run("frame")
+gap_wake = bench_run("gap_wake")
+gap_wake_slowest = bench_run("gap_wake_slowest")
 
 
 def assert_clean(run):
@@ -353,6 +393,12 @@ def test_wake(wake):
     assert wake.figures["wake_ns"] == pytest.approx([2500], rel=1e-4)
     # the floor of IDLE while asleep, 2% on the recessive bus and 6% once it is dominant
     assert wake.figures["idle_low_pct"] == pytest.approx([2, 6], rel=1e-4)
+    # no awake stretch lasts the stand-in's 9 bits, so BUSIDLE stays at 0
+    assert wake.figures["busidle_low_pct"] == pytest.approx([0], abs=1e-6)
+
+
+def test_wake_busidle_high(wake_busidle_stuck):
+    assert wake_busidle_stuck.figures["busidle_low_pct"] == pytest.approx([25], rel=1e-4)
 
 
 @pytest.mark.parametrize("case, delays", [("wake_slow_last", (2000, 2500, 3000, 3500)),
@@ -406,3 +452,63 @@ def test_bus_open_line_prints_no_resistance(bus_canl_open):
 
 def test_bus_missing_tap_prints_no_figure(bus_canl_open):
     assert bus_canl_open.figures["tap_max_v"] == pytest.approx([tap(200, 1 / 4), tap(120, 1 / 4)], rel=1e-4)
+
+
+# bus-idle timer
+
+# IDLE's recessive delay in the stand-in, as test_delay works it out
+RECESSIVE_DELAY = 100e-9 + (2 - FALL_TRIP / AT_PINS) / 0.1 * 1e-9 - 10e-9  # 103.9982 ns
+DOMINANT_DELAY = 100e-9 + RISE_TRIP / AT_PINS / 0.1 * 1e-9 - 10e-9  # 97.50225 ns
+
+
+@pytest.mark.parametrize("case, bit", [("gap", 1e-6), ("gap_slowest", 12e-6)])
+def test_gap_timeout_in_bits(case, bit, request):
+    run = request.getfixturevalue(case)
+    assert_clean(run)
+    # The ramp starts when IDLE crosses half the supply and takes 9 bits to 1 V, and BUSIDLE crosses
+    # half the supply at 1.005 V, 0.045 bits later. Both recessive stretches give the same figure.
+    expected = 9.045 + RECESSIVE_DELAY / bit  # 9.149 bits at 1 Mbit/s, 9.054 at 83.33 kbit/s
+    assert run.figures["timeout_bits"] == pytest.approx([expected, expected], abs=0.02)
+    # BUSIDLE drops as soon as IDLE does. The stand-in's delay line sets no breakpoints, and with
+    # the bench's time steps of up to a twentieth of a bit IDLE falls up to 15 ns late.
+    assert run.figures["release_ns"] == pytest.approx([DOMINANT_DELAY * 1e9 + 7.5] * 2, abs=7.5)
+
+
+def test_gap_off_gives_no_timeout(gap_off):
+    assert {"asserted_1", "asserted_2"} <= gap_off.failed
+    assert not {"timeout_bits", "release_ns"} & set(gap_off.figures)
+
+
+def loop_phase_margin(second_pole):
+    """Phase margin of 1000/((1 + jf/1 kHz)(1 + jf/second_pole)), by bisection on |T| = 1."""
+    def gain(frequency):
+        return 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / second_pole))
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    return 180 + math.degrees(math.atan2(gain(low).imag, gain(low).real))
+
+
+@pytest.mark.parametrize("case, second_pole", [("gap_stability", 2e6), ("gap_stability_slow_pole", 500e3)])
+def test_gap_stability_phase_margin(case, second_pole, request):
+    run = request.getfixturevalue(case)
+    assert_clean(run)
+    # 65.6 degrees with the pole at 2 MHz, 38.7 degrees at 500 kHz; 40 points a decade
+    assert run.figures["pm_deg"] == pytest.approx([loop_phase_margin(second_pole)], abs=0.3)
+
+
+def test_frame_deck_with_the_stand_in(frame):
+    assert_clean(frame)
+    table = measure.read_table(frame.folder / "frame.txt", ["time", "drive", "busidle", "supply"])
+    # 9 bits of timeout: nothing inside the frame's runs of 5, one assertion in its 20-bit gap
+    assert measure.frame_assertions(table["time"], table["drive"], table["busidle"], table["supply"], 1e6) == (0, 1)
+
+
+@pytest.mark.parametrize("case", ["gap_wake", "gap_wake_slowest"])
+def test_gap_wake_counts_from_idle(case, request):
+    run = request.getfixturevalue(case)
+    assert_clean(run)
+    # the stand-in's ramp starts as IDLE crosses half the supply, 2.5 us after the release, and
+    # BUSIDLE follows 9.045 bits later, whatever the rate
+    assert run.figures["wake_timeout_bits"] == pytest.approx([9.045], abs=0.02)

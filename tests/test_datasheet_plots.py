@@ -132,15 +132,16 @@ def test_run_view(tmp_path):
     assert plots.run_view(TRIP) == "extracted blocks"
     folder = copy(TRIP, tmp_path / "tt")
     edit(folder / "cells.spice", "* kird_pre, extracted by Magic", "* kird_pre")
-    assert plots.run_view(folder) == "extracted kird_att, kird_bias, kird_dec, kird_pwr, the rest schematic"
-    for cell in ("kird_att", "kird_bias", "kird_dec", "kird_pwr"):
+    assert plots.run_view(folder) == "extracted kird_att, kird_bias, kird_dec, kird_pwr, kird_gap, the rest schematic"
+    for cell in ("kird_att", "kird_bias", "kird_dec", "kird_pwr", "kird_gap"):
         edit(folder / "cells.spice", f"* {cell}, extracted by Magic", f"* {cell}")
     assert plots.run_view(folder) == "schematic"
 
 
 def test_run_view_macro(tmp_path):
     folder = copy(TRIP, tmp_path / "tt")
-    macro = "* kird, extracted by Magic\n.subckt kird CANH CANL VREF PD IDLE VDD VSS\n.ends kird\n"
+    macro = ("* kird, extracted by Magic\n.subckt kird CANH CANL VREF PD GAP[2] GAP[1] GAP[0] IDLE BUSIDLE VDD VSS\n"
+             ".ends kird\n")
     (folder / "cells.spice").write_text("* The cells of bench trip\n" + macro)
     assert plots.run_view(folder) == "extracted macro"
     # the top level from its schematic, with no extracted blocks beside it, is no known view
@@ -326,6 +327,41 @@ def test_fd_plot_needs_its_common_mode(tmp_path, capsys):
     folder.rename(folder.with_name("tt_rate_5000000.0_vcm_3.0"))
     assert plot_runs(runs, tmp_path, "fd") == 1
     assert "no pattern run at vcm 2.5" in capsys.readouterr().err
+
+
+def frame_run(runs, inside=0, in_gap=1):
+    """A 1 Mbit/s frame run at tt: the bus toggles, then stays recessive, and BUSIDLE rises 9 bits into the gap."""
+    folder = runs / "datasheet_frame/spec/frame/tt_rate_1000000.0"
+    folder.mkdir(parents=True)
+    shutil.copy(TRIP / "cells.spice", folder / "cells.spice")
+    (folder / "run.sp").write_text((TRIP / "run.sp").read_text().replace(".end\n", ".param rate=1e6\n.end\n"))
+    (folder / "run.log").write_text("No. of Data Rows : 8301\n")
+    (folder / "post.log").write_text(f"frame_inside = {inside}\nframe_gap = {in_gap}\n")
+    time = np.arange(0, 83e-6, 10e-9)
+    levels = "111" + "0101" * 14 + "1" * 22 + "01"
+    recessive = np.array([levels[min(int(t / 1e-6), len(levels) - 1)] == "1" for t in time])
+    idle = 1.8 * recessive
+    busidle = np.where((time > 70e-6) & (time < 81e-6), 1.8, 0.0)
+    write_columns(folder / "frame.txt", {"time": time, "v(drive)": 2.0 * ~recessive, "v(busidle)": busidle,
+                                         "v(idle)": idle, "supply": np.full_like(time, 1.8)})
+    return folder
+
+
+def test_frame_plot_from_case(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    frame_run(runs)
+    assert plot_runs(runs, tmp_path, "frame") == 0
+    assert (tmp_path / "datasheet_frame.png").stat().st_size > 10_000
+    assert "assertions: 0 inside the frame, 1 in the gap" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("inside, in_gap", [(1, 1), (0, 0), (0, 2)])
+def test_frame_plot_refuses_a_run_that_misses(tmp_path, capsys, inside, in_gap):
+    runs = tmp_path / "runs"
+    frame_run(runs, inside, in_gap)
+    assert plot_runs(runs, tmp_path, "frame") == 1
+    assert "BUSIDLE asserts" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.png"))
 
 
 def wake_run(runs, releases=(5e-6, 12e-6, 21e-6, 37e-6), delays=(2.4e-6, 2.2e-6, 2.25e-6, 2.3e-6)):

@@ -263,3 +263,28 @@ def test_emit_stops_on_a_figure_that_is_not_a_number(value, capsys):
 def test_emit_prints_plain_numbers(capsys):
     characterise.emit({"rise_error_mv": 3.1, "false_toggles_per_s": 1.2e-44})
     assert capsys.readouterr().out == "rise_error_mv = 3.1\nfalse_toggles_per_s = 1.2e-44\n"
+
+
+# Bus-idle timeout
+
+def test_timeout_known_answer():
+    # 500 kOhm and 6 pF, forcing 0.45 V and firing at 0.675 V: 3 us times 1.5 on the fastest setting
+    timer = model.Timer(rc=500e3 * 6e-12, vset=0.45, vth=0.675)
+    assert model.timeout(timer, 1) == pytest.approx(4.5e-6, rel=1e-12)
+    assert model.timeout_bits(timer, 1) == pytest.approx(4.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("gap, ratio", [(2, 2), (3, 4), (4, 8), (5, 12)])
+def test_timeout_scales_with_the_units_and_keeps_its_bits(gap, ratio):
+    timer = model.Timer(rc=3e-6, vset=0.45, vth=0.675)
+    assert model.timeout(timer, gap) == pytest.approx(ratio * model.timeout(timer, 1), rel=1e-12)
+    # the slowest setting runs at 12 bit times where the mirror gives a twelfth of the current
+    assert model.timeout_bits(timer, gap) == pytest.approx(4.5 * ratio * 1e-6 / model.GAP_BIT_TIME[gap], rel=1e-12)
+
+
+def test_timer_from_ramp_inverts_the_slope():
+    # 0.45 V over 3 us gives 0.15 V/us on the fastest setting, and a twelfth of it on the slowest
+    assert model.Timer.from_ramp(0.15e6, 0.45, 0.675).rc == pytest.approx(3e-6, rel=1e-12)
+    assert model.Timer.from_ramp(0.15e6 / 12, 0.45, 0.675, gap=5).rc == pytest.approx(3e-6, rel=1e-12)
+    # a steeper ramp means a shorter R C
+    assert model.Timer.from_ramp(0.3e6, 0.45, 0.675).rc == pytest.approx(1.5e-6, rel=1e-12)

@@ -17,11 +17,13 @@ SCHEMATIC = ROOT / "tests/cases/kird_sym_test.sch"
 SUPPLIES = {"VDD", "VSS"}
 
 DIRECTIONS = {"CANH": "input", "CANL": "input", "VREF": "input", "PD": "input",
-              "IDLE": "output", "VDD": "inout", "VSS": "inout"}
+              "GAP[2]": "input", "GAP[1]": "input", "GAP[0]": "input",
+              "IDLE": "output", "BUSIDLE": "output", "VDD": "inout", "VSS": "inout"}
 
 # nets of the test schematic, two of them (ref, pwr_down) in the other order than their pins
 NETS = {"CANH": "bus_h", "CANL": "bus_l", "VREF": "ref", "PD": "pwr_down",
-        "IDLE": "idle_out", "VDD": "vdd", "VSS": "vss"}
+        "GAP[2]": "rate_2", "GAP[1]": "rate_1", "GAP[0]": "rate_0",
+        "IDLE": "idle_out", "BUSIDLE": "gap_out", "VDD": "vdd", "VSS": "vss"}
 
 
 def run(command, **options):
@@ -34,6 +36,15 @@ def subckt_pins():
     match = re.search(r"^\.subckt\s+kird\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
     assert match, "spice/kird.spice has no .subckt kird line"
     return match.group(1).split()
+
+
+def view_ports(header):
+    """{pin: direction} of a module header, with each bit of a vector as NAME[i], as the .subckt names them."""
+    ports = {}
+    for direction, msb, lsb, name in re.findall(r"\b(input|output|inout)\s+(?:\[(\d+):(\d+)\]\s*)?(\w+)", header):
+        bits = range(int(msb), int(lsb) - 1, -1) if msb else [None]
+        ports.update({name if bit is None else f"{name}[{bit}]": direction for bit in bits})
+    return ports
 
 
 def elaborate(view, tmp_path, defines):
@@ -57,13 +68,24 @@ def test_view_without_a_port_fails(tmp_path, defines):
     assert elaborate(garbled, tmp_path, defines).returncode != 0
 
 
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
+def test_view_with_a_narrow_gap_fails_the_port_list(tmp_path, defines):
+    narrow = tmp_path / "kird.v"
+    narrow.write_text(VIEW.read_text().replace("input  [2:0] GAP", "input  [1:0] GAP"))
+    assert narrow.read_text() != VIEW.read_text()
+    result = run(["iverilog", "-E", *defines, "-o", str(tmp_path / "pre.v"), str(narrow)])
+    assert result.returncode == 0, result.stderr
+    header = re.sub(r"//.*", "", (tmp_path / "pre.v").read_text()).split(");")[0]
+    assert "GAP[2]" not in view_ports(header)
+
+
 @pytest.mark.parametrize("power", [False, True])
 def test_view_ports_match_subckt(tmp_path, power):
     defines = ["-DUSE_POWER_PINS"] if power else []
     result = run(["iverilog", "-E", *defines, "-o", str(tmp_path / "kird.v"), str(VIEW)])
     assert result.returncode == 0, result.stderr
     header = re.sub(r"//.*", "", (tmp_path / "kird.v").read_text()).split(");")[0]
-    ports = dict((name, direction) for direction, name in re.findall(r"\b(input|output|inout)\s+(\w+)", header))
+    ports = view_ports(header)
     expected = {pin: DIRECTIONS[pin] for pin in subckt_pins() if power or pin not in SUPPLIES}
     assert ports == expected
 

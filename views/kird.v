@@ -10,6 +10,8 @@ module kird (
     input  CANL,  // analog, CAN bus low line
     input  VREF,  // analog, 1.2 V reference
     input  PD,
-    output IDLE
+    input  [2:0] GAP,  // static, bit rate of the bus-idle timeout; 0, 6 and 7 turn it off
+    output IDLE,
+    output BUSIDLE
 );
 endmodule

@@ -40,10 +40,10 @@ C {devices/lab_pin.sym} 680 -440 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 720 -410 0 0 {name=l15 lab=vt}
 C {devices/lab_pin.sym} 720 -440 0 0 {name=l16 lab=vdda}
 T {half a bias unit (Iu/2) charges CT} 740 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -280 0 0 {name=CT model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -280 0 0 {name=CT model=cap_mim_m3_1 W=17.0 L=17.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -310 0 0 {name=l17 lab=vt}
 C {devices/lab_pin.sym} 700 -250 0 0 {name=l18 lab=vss}
-T {17.2 x 17.2 um: done 1.52 us after PD release at ff_hot, 3.54 us at ss_cold on the extracted block, inside 1.5 to 3.6 us} 740 -290 0 0 0.2 0.2 {}
+T {17.0 x 17.0 um: done inside 1.5 to 3.6 us after PD release at every corner on the extracted block, with kird_gap's tails on vbp} 740 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -120 0 0 {name=MTR L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -150 0 0 {name=l19 lab=vt}
 C {devices/lab_pin.sym} 680 -120 0 0 {name=l20 lab=en_n}

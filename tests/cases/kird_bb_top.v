@@ -9,7 +9,9 @@ module kird_bb_top (
     input  bus_l,
     input  reference,
     input  pwr_down,
-    output idle_out
+    input  [2:0] rate,
+    output idle_out,
+    output gap_out
 );
 
     kird detector (
@@ -21,7 +23,9 @@ module kird_bb_top (
         .CANL(bus_l),
         .VREF(reference),
         .PD(pwr_down),
-        .IDLE(idle_out)
+        .GAP(rate),
+        .IDLE(idle_out),
+        .BUSIDLE(gap_out)
     );
 
 endmodule

@@ -1,6 +1,6 @@
 * Stand-in for kird in the bench tests, built from ideal elements so that every figure has an exact value
 
-.subckt kird CANH CANL VREF PD IDLE VDD VSS
+.subckt kird CANH CANL VREF PD GAP[2] GAP[1] GAP[0] IDLE BUSIDLE VDD VSS
 
 * attenuator, 200 kOhm on each line, taps at 1/4 and 1/5
 rth CANH taph 150k
@@ -38,6 +38,23 @@ rwake awake_far VSS 50
 * IDLE, never below 2% of VDD on a recessive bus and 6% on a dominant one
 bidle IDLE VSS V = V(VDD)*max(V(decision_far)*V(awake)*V(awake_far), 0.02 + 0.04*(1 - V(decision_far)))
 
+* bus-idle timer: a ramp that rises 1 V in exactly 9 bit times of the GAP setting while IDLE is
+* above half the supply, and empties within a few ns once it is below. It stops at 1.5 V, where
+* the operating point of an idle bus leaves it. BUSIDLE follows the ramp from 1.00 to 1.01 V, as
+* IDLE's copy, while GAP is 1 to 5.
+bgap_code code VSS V = floor(V(GAP[2])/V(VDD) + 0.5)*4 + floor(V(GAP[1])/V(VDD) + 0.5)*2 + floor(V(GAP[0])/V(VDD) + 0.5)
+bgap_bit bit VSS V = V(code) > 0.5 && V(code) < 1.5 ? 1u : V(code) > 1.5 && V(code) < 2.5 ? 2u : V(code) > 2.5 && V(code) < 3.5 ? 4u : V(code) > 3.5 && V(code) < 4.5 ? 8u : V(code) > 4.5 && V(code) < 5.5 ? 12u : 0
+bgap_run run VSS V = V(IDLE) > V(VDD)/2 ? 1 : 0
+bgap_charge VSS ramp I = V(bit) > 0 ? V(run)*1p/(9*V(bit))*min(max((1.5 - V(ramp))*100, 0), 1) : 0
+cgap_ramp ramp VSS 1p
+rgap_ramp ramp VSS 1e12
+bgap_reset ramp VSS I = (1 - V(run))*V(ramp)*1m
+bbusidle BUSIDLE VSS V = V(IDLE)*(V(bit) > 0 ? min(max((V(ramp) - 1)*100, 0), 1) : 0)
+
+* the timer's V-to-I loop: vr follows vset, a tap of VREF, through a gain of 1000 and poles at
+* 1 kHz and 2 MHz, so that the closed loop between the amplifier's inputs has a known loop gain
+xgap VREF VSS kird_gap_loop
+
 * inner supply, bias and switched reference, for benches that bias copies of the blocks from them
 bvdda vdda VSS V = V(VDD)
 bvbp vbp VSS V = V(VDD) - 0.7
@@ -53,6 +70,17 @@ ren_n en_n VSS 1meg
 bsupply VDD VSS I = V(awake)*(10u + 5u*(V(CANH) - V(CANL))) + V(sleep)*(100n + 200n*(1 - V(decision_far)))
 
 .ends kird
+
+.subckt kird_gap_loop vref vss
+bvset vset vss V = 0.375*V(vref)
+eamplifier error vss vset vr 1000
+rpole1 error pole1 1k
+cpole1 pole1 vss 159.1549n
+ebuffer buffer vss pole1 vss 1
+rpole2 buffer pole2 1k
+cpole2 pole2 vss 79.57747p
+efollower vr vss pole2 vss 1
+.ends kird_gap_loop
 
 * Stand-ins for the analog blocks, for benches that build a copy of the chain
 

@@ -14,3 +14,6 @@
 * kird_pwr, extracted by Magic
 .subckt kird_pwr vdd vdda vss vref vref_sw vbp en en_n done
 .ends
+* kird_gap, extracted by Magic
+.subckt kird_gap vdda vss vref_sw vbp run sel[4] sel[3] sel[2] sel[1] sel[0] en en_n expired
+.ends

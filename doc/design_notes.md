@@ -196,3 +196,79 @@ The delays grew by about 2 ns, as the drawn wiring of outp, outn, idle_raw, en a
 ## Macro layout: the attenuator's pads follow its labels
 
 The first macro script placed every via onto the blocks' pins at fixed coordinates. The planted fault extra_rt_canl_model adds one Rt unit on the CANL side of kird_att, which widens the array by one column and moves canl's pad from the top edge of the attenuator to its bottom edge, so the macro built from the patched attenuator shorted CANH to CANL and its extraction failed. Left unbuilt, the macro kept the old attenuator while the model's block runs took the new one, and the model's whole-chain ramp, placed about the model's own trip, found no crossing. Neither was a catch. layout/kird.tcl now reads the attenuator's canh, canl, vhys, vref_sw, taph and tapl labels from its GDS and places its vias there, and the fault's build remakes the macro. With it the model's falling trip at 3.0 V of common mode reads 0.326 V at tt (`signoff sim signoff/kird.toml model --corner tt` on a patched copy), outside 0.5 to 0.8 V.
+
+## Control logic: write_cdl wraps the new port list
+
+With GAP[2:0], expired, run, sel[4:0] and BUSIDLE, kird_ctrl has 19 ports, and write_cdl breaks its .SUBCKT line over three lines with `+` continuations. The Makefile's check, which compares that line with the port order that spice/kird.spice wires, read only the first line, so `make ctrl` stopped and deleted the netlist. The check now joins the continuation lines before it compares.
+
+## Control logic: the pins had to stay put
+
+The flow's pin placer moved every pin of kird_ctrl once the new ports came in, and the macro script draws its wires to fixed points on the routed block. flow/kird_ctrl_pins.tcl, read through the flow's IO_CONSTRAINTS, now fixes all of them: the six old pins where the placer had put them, GAP on the top edge under the macro's GAP pins, BUSIDLE beside IDLE, and run, sel and expired on the right edge, facing kird_gap.
+
+## Supply bench: the timer charges only after a dominant bit
+
+At the operating point of a recessive bus the timer's capacitor already sits at the top of its swing, so no charging current flows and a supply figure taken there leaves the timer out. The supply bench now starts on a dominant bus, turns recessive at 10 us and averages from 10.5 to 15.9 us, inside the shortest timeout, while the capacitor charges at the fastest setting.
+
+## Bench tests: a ramp with no path to ground
+
+The stand-in macro in the bench tests first modelled the timer as a current into an ideal capacitor, which left the node without a DC path at the operating point of a recessive bus, and ngspice's gmin stepping failed on the bus bench. The stand-in's ramp now stops at 1.5 V and has 1 TOhm to ground.
+
+## Bus-idle timer: the comparator flipped late
+
+The first comparator of kird_gap had a latching load of about 8 um² per side at 60 nA, and it took about 1 us to flip, 90 mV of ramp past its threshold at the fastest setting. It is now a five-transistor stage with a common-source second stage, and its few millivolts of hysteresis come from a small current that the second stage switches into the first (8.8 mV at tt on the schematic).
+
+## Bus-idle timer: the V-to-I loop rang
+
+The amplifier's first loads were stacked mirrors of l 40 um, whose poles near 250 kHz sat close to a loop unity-gain frequency of 350 to 500 kHz, and the phase margin read 14 degrees on GAP = 1 and -6 on GAP = 5. The loads became single devices of l 20 um, the tail went down to Iu/8, and eight PMOS gate capacitors (about 7 pF) on the mirror's gate set the dominant pole. The loop bench (benches/gap_loop.spice, on the schematic) then reads 69.4 to 75.3 degrees over the corners at -40 and 125 C, and the same figure on a loop broken with a large L and C differed by about 1.4 degrees at tt.
+
+## Bus-idle timer: no operating point at ss
+
+nfet_01v8 at w 0.42 um and l 20 um gave a singular matrix at the operating point in the kit's ss models. The amplifier's loads are w 0.5 um.
+
+## Bus-idle timer: regulation lost at ff and 125 C
+
+At ff, 125 C and 1.62 V vr sat at 0.40 V against 0.454 V on vset, and the 1 Mbit/s timeout at that crossing read 13.5 us. An lvt input pair over the long NMOS loads left it 0.1 V, and the off gate pull-ups of l 0.15 um leaked more into the mirror's gate than the 30 nA that the amplifier can sink. A standard-Vt pair and l 1 um for every switch on the mirror's gate or the comparator's output brought that crossing to 12.0 us.
+
+## Bus-idle timer: current with GAP = 0
+
+The second stage's load had its source on the switched tail node, so the stage fed the tail that was meant to be off, and the block drew about 60 nA with GAP = 0. The load's source is now on vdda, and an NMOS holds the stage's input low while off. With GAP = 0 or en low the block draws about 0.2 nA.
+
+## Bus-idle timer: mismatch
+
+The first sized designs gave 3.4 to 3.6% at 3σ on GAP = 1, mostly from the amplifier's offset (about 3.5 mV σ). After the changes above GAP = 1 reads 2.5 to 2.7% over the three corners (30 samples, schematic). GAP = 5 reads 5.2% at tt, because each of its two mirror units of w 0.42 um, l 20 um at about 19 nA has about 1.9% σ, and it stays open in signoff/pending.
+
+## Bus-idle timer: the first timeout after a wake-up
+
+While the block is off, the mirror's gate ng is held at vdda, and power-down also leaves it there once vdda comes back. After a PD release the amplifier, with Iu/8 of tail into about 10 pF, takes 30 to 60 us to bring ng down to its operating point, and until then the timer's capacitor charges far more slowly than its design. The first BUSIDLE after a wake-up onto an idle bus comes 27 to 60 bit times after IDLE at 1 Mbit/s (benches/gap_wake.spice, schematic), never early. A larger tail settles faster but costs the loop its phase margin. The fix, a preset of ng during the wake timer, is not built, and the figure is a stretch row and an open item in signoff/pending.
+
+## Model: the timer copy starts unsettled
+
+The model's deck for kird_gap's ramp first raised run 2 us after the start, and ngspice's operating point of the island left ng near vdda, so the ramp never reached its 10% point. The deck now waits 100 us and refuses a run where vr is more than 1% from vset when run rises.
+
+## Bus-idle timer layout: devices in the wrong cell
+
+The first layout script measured each finger's bounds while it placed them, and Magic's `load` in that measurement switched the edit cell, so devices landed in the finger cells instead of the top cell. Every finger's bounds are now read once, before the top cell is made. A second slip read "sel[4]" as a glob pattern in `lsearch`, which put every sel pin at one point; the script uses `lsearch -exact`.
+
+## Bus-idle timer layout: columns that ran into each other
+
+Where a channel's tracks came in the wrong order, the metal 1 columns from the rows above and below it met (vdda against ng, and vdda against the tails' switch nodes). The script now checks every pair of columns in a channel and stops on a clash. The compensation row's gates go up, vdda and vss take the track band that clashes least in each channel, and two rows are shifted.
+
+## Bus-idle timer layout: the first DRC
+
+Metal 3 notches between via pads on 0.3 um risers, via 1 spacing where two columns of one net met a track a few tenths apart, and metal 2 notches between side-by-side via pads were mended with 0.38 um risers and tracks and a shared via. The middle compensation units lay more than 15 um from an n-tap (LU.3), and an n-tap now stands between them.
+
+## Bus-idle timer layout: the planted fault went uncaught
+
+With only the schematic's RT units at half length, LVS of the unpatched layout failed instead of the row, and with the layout left alone the extraction kept l 60 um units. The script now has rt_length and a cell of its own for RT, and the planted fault sets both. The row then reads 3.94 us at ff_hot, under its 6 us floor.
+
+## Bus-idle timer layout: larger than planned
+
+The block is 80.0 x 140.6 um against the plan's 80 x 80 um. The two rows of l 20 um devices (the mirror units, and the compensation, amplifier and hysteresis devices) and the 55-unit resistor row take 91 um of height before any wiring, and the capacitor covers the resistor row and only the lower 9 um of the mirror row. The macro grew from 320 to 408 um in width to take it beside kird_ctrl.
+
+## Power timer: kird_gap's tails on vbp
+
+With kird_gap's four tails added to the vbp loads of the kird_pwr bench, vbp settles later after a release and done came at 3646 ns at ss_cold and 1.98 V, over the plan's 3.6 us (`signoff sim signoff/kird_pwr.toml pwr`). CT went from 17.2 to 17.0 um square in the schematic and the script alike, and the block then gives 1521 to 3576 ns.
+
+## CI time: the macro doubled in size
+
+kird_gap and the larger kird_ctrl took the extracted macro from 464 devices and 1100 capacitors to 858 and 2799, and a trip run on it took about 2.5 times as long under CI's load. The trip bench's step bound went from 200 to 500 ns, which halves its runs and moved the trips of a tt run by 0.2 mV at most. KLU in place of SPARSE was no faster on this netlist and needed source stepping at the operating point.
