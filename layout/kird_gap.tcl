@@ -27,7 +27,7 @@ set finger_table {
 set unit_width  0.35
 set unit_length 60
 set rt_length   60
-set rd_units    37
+set rd_units    39
 set rt_units    16
 set unit_pitch  0.83
 set unit_x      35.0
@@ -275,7 +275,7 @@ for {set position 1} {$position <= $total} {incr position} {
     }
 }
 lappend slots dummy
-set rd_taps {0 vref_sw 17 vth 23 vset 37 dbot}
+set rd_taps [list 0 vref_sw 17 vth 23 vset $rd_units dbot]
 set rt_taps {0 vr 16 vss}
 set riser_taps {vth vset dbot vr vss}
 

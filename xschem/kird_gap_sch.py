@@ -2,7 +2,7 @@
 import sys
 
 P = dict(
-    unit_l=60, rt_units=16, div_top=17, div_mid=6, div_low=14,
+    unit_l=60, rt_units=16, div_top=17, div_mid=6, div_low=16,
     cap_w=27.3, cap_mf=4,
     mir_w=0.42, mir_l=20,
 )
