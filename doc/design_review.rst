@@ -254,12 +254,12 @@ to 24. From case 15 on, the numbers run one ahead of the review's own, so case
        0.3 nA of reset-switch leakage moves the timeout by 1%.
      - budget error
      - The capacitor sits on metal 3 over the resistor row and part of the
-       mirror row, R is 16 units of about 60 kOhm (about 1 MOhm) with 0.454 V
-       forced, so the amplifier's offset counts half as much, the reset switch
-       has l 2 um and leaks 24.5 pA at ff and 125 C (0.07% of the slowest
-       charging current), and the mirror units are switched at their gates.
-       The block came out 80 x 141 um, and the 80 x 80 um of the plan stays
-       open in signoff/pending.
+       mirror row, R is 16 units of about 60 kOhm (about 1 MOhm) with about
+       0.49 V forced, so the amplifier's offset counts half as much, the reset
+       switch has l 2 um and leaks 24.5 pA at ff and 125 C (0.07% of the
+       slowest charging current), and the mirror units are switched at their
+       gates. The block came out 80 x 142 um, and the 80 x 80 um of the plan
+       stays open in signoff/pending.
      - gap_timeout_83k at 125 C, gap_timeout on kird_gap alone over 30
        mismatch samples, and the block's figures in doc/design_notes.md
    * - 24

@@ -35,12 +35,12 @@ Each block is drawn by its own Magic Tcl script in layout/, which places the PDK
 | Block | Size | Matching and placement | Own row | Worst (extracted) |
 |---|---|---|---|---|
 | kird_att | 287 x 89 um | 190 units and two dummies in one row of one orientation. The CANH and CANL units of each group alternate and every group is mirrored about the centre. The tap tracks run between vss shields, clear of the other side's moving nets. | falling trip of the attenuator alone, 0.635 to 0.675 V, mean ± 3σ of 30 samples | 0.6398 V (ss_cold, Vcm 3.0 V) |
-| kird_bias | 43 x 41 um | MN1 and MN2 (2 and 16 two-finger units) in three rows of six with end dummies, MN1 in the middle of the middle row, so both share one centroid; the mirror row ABBA with dummies; Rs as six series units of 1 um width; the start-up devices and the power-down reset in rows of their own | unit current, 0.25 to 0.9 uA, mean ± 3σ of 30 samples | 0.303 uA (ss_cold) and 0.796 uA (ff_hot) |
+| kird_bias | 43 x 41 um | MN1 and MN2 (2 and 16 two-finger units) in three rows of six with end dummies, MN1 in the middle of the middle row, so both share one centroid; the mirror row ABBA with dummies; Rs as six series units of 1 um width; the start-up devices and the power-down reset in rows of their own | unit current, 0.25 to 0.9 uA, mean ± 3σ of 30 samples | 0.300 uA (ss_cold) and 0.800 uA (ff_hot) |
 | kird_pre | 121 x 22 um | input pair as ABBA ABBA fingers with end dummies, tail units in two rows on either side, load strings interleaved with end dummies | differential gain at least 5 | 5.58 (ff_hot) |
 | kird_dec | 34 x 19 um | input pair ABBA with end dummies; diode, cross-coupled and output loads common-centroid in two mirrored rows | hysteresis at its input, 1 to 6 mV | 1.39 mV (ff_hot) |
-| kird_pwr | 36 x 30 um | header in its own vdd well at the vdd and vdda edge with a 4 um vdda strap, the VREF switch in its own vref well below it, the timer's MIM capacitor with no device under it | done after PD release, 1500 to 3600 ns at both supply ends | 1504 ns (ff_hot, 1.62 V) and 3546 ns (ss_cold, 1.98 V) |
-| kird_gap | 80 x 141 um | the 16 timing and 37 divider units of res_high_po in one row of 55, the timing units spread evenly through the divider units, with a dummy at each end; the mirror row alternates the 24 reference units with the units of the five groups, each group spread along the row, with end dummies; the four plates of the MIM capacitor on metal 3 over the resistor row and the lower part of the mirror row; amplifier, comparator and the enable logic in rows above, clear of the capacitor | 1 Mbit/s timeout of the block alone, 6.0 to 13.0 us, mean ± 3σ of 30 samples | 7.612 us (ff_hot) and 11.606 us (ss_cold) |
-| kird (macro) | 408 x 218 um | the blocks placed as above, with the routed kird_ctrl read from the flow's GDS | slower of the two delays of the delay bench, at most 150 ns, Vcm 2.0 and 3.0 V | 88.15 ns (ss_cold, Vcm 3.0 V) |
+| kird_pwr | 36 x 30 um | header in its own vdd well at the vdd and vdda edge with a 4 um vdda strap, the VREF switch in its own vref well below it, the timer's MIM capacitor (17 um square) with no device under it | done after PD release, 1500 to 3600 ns at both supply ends | 1521 ns (ff_hot, 1.62 V) and 3576 ns (ss_cold, 1.98 V) |
+| kird_gap | 80 x 142 um | the 16 timing and 39 divider units of res_high_po in one row of 57, the timing units spread evenly through the divider units, with a dummy at each end; the mirror row alternates the 24 reference units with the units of the five groups, each group spread along the row, with end dummies; the four plates of the MIM capacitor on metal 3 over the resistor row and the lower part of the mirror row; amplifier, comparator and the enable logic in rows above, clear of the capacitor | 1 Mbit/s timeout of the block alone, 6.0 to 13.0 us, mean ± 3σ of 30 samples | 7.345 us (ff_hot) and 11.143 us (ss_cold) |
+| kird (macro) | 408 x 218 um | the blocks placed as above, with the routed kird_ctrl read from the flow's GDS | slower of the two delays of the delay bench, at most 150 ns, Vcm 2.0 and 3.0 V | 88.09 ns (ss_cold, Vcm 2.0 V) |
 
 The block rows come from `signoff run signoff/kird_BLOCK.toml`, which passes for all six, and the macro's from `signoff run signoff/kird_macro.toml`, which passes too. Pictures of the layouts are in doc/ (kird_layout.png, kird_att_layout.png and so on), written by scripts/layout_png.py through `make layout-pictures`.
 
@@ -69,7 +69,7 @@ The block rows come from `signoff run signoff/kird_BLOCK.toml`, which passes for
 
 GDS, LEF and the extracted netlist are built, never committed. The LEF blocks the cell on every layer up to metal 4, and metal 5 over kird_ctrl's supply straps (x 267.1 to 306.6, y 178.2 to 193.4), so a router can cross the macro on metal 5 elsewhere.
 
-views/kird.v declares every pin with its direction, and VDD and VSS only under USE_POWER_PINS, for a digital flow that places the macro as a black box (it elaborates in Icarus). It is not a model: it has no behaviour and no timing, IDLE stays undriven in a logic simulation, and there is no Liberty view. xschem/kird.sym is a primitive symbol that netlists as a call of the subcircuit kird with its ports in the order of spice/kird.spice (tests/cases/kird_sym_test.sch shows it), so the level above must include spice/kird.spice or the extracted netlist. xschem finds it when the project's xschem/ is on XSCHEM_USER_LIBRARY_PATH.
+views/kird.v declares every pin with its direction, and VDD and VSS only under USE_POWER_PINS, for a digital flow that places the macro as a black box (it elaborates in Icarus). It is not a model: it has no behaviour and no timing, IDLE and BUSIDLE stay undriven in a logic simulation, and there is no Liberty view. xschem/kird.sym is a primitive symbol that netlists as a call of the subcircuit kird with its ports in the order of spice/kird.spice (tests/cases/kird_sym_test.sch shows it), so the level above must include spice/kird.spice or the extracted netlist. xschem finds it when the project's xschem/ is on XSCHEM_USER_LIBRARY_PATH.
 
 ## Results
 
@@ -77,46 +77,61 @@ The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md)
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| Rising trip (IDLE releases), mean ± 3σ of 30 samples | ≥ 0.6 and ≤ 0.9 V | 0.7932 V | ss_cold vcm=3.0 | extracted macro | met |
-| Falling trip (IDLE asserts), mean ± 3σ of 30 samples | ≥ 0.5 and ≤ 0.8 V | 0.6856 V | ss_cold vcm=3.0 | extracted macro | met |
-| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 97.85 mV | ff_hot vcm=2.0 | extracted macro | met |
+| Rising trip (IDLE releases), mean ± 3σ of 30 samples | ≥ 0.6 and ≤ 0.9 V | 0.7926 V | ss_cold vcm=3.0 | extracted macro | met |
+| Falling trip (IDLE asserts), mean ± 3σ of 30 samples | ≥ 0.5 and ≤ 0.8 V | 0.6870 V | ss_cold vcm=3.0 | extracted macro | met |
+| Hysteresis, mean ± 3σ of 30 samples | ≥ 50 and ≤ 200 mV | 97.07 mV | ss_cold vcm=2.0 | extracted macro | met |
 | Bus-referred noise, 10 Hz to 1 MHz | ≤ 500 uV | 287.2 uV | ss_cold temp=125 | extracted macro | met |
 | Bus-referred noise (stretch) | ≤ 300 uV | 287.2 uV | ss_cold temp=125 | extracted macro | met, stretch |
-| Delay, 0 to 2 V step to IDLE release | ≤ 150 ns | 68.0 ns | ss_cold vcm=3.0 | extracted macro | met |
-| Delay, 2 to 0 V step to IDLE assertion | ≤ 150 ns | 88.2 ns | ss_cold vcm=3.0 | extracted macro | met |
-| Active supply current | ≤ 40 uA | 11.96 uA | tt | extracted macro | met |
-| Power-down supply current | ≤ 1000 nA | 22.2 nA | ff_hot | extracted macro | met |
-| Power-down supply current (stretch) | ≤ 200 nA | 22.2 nA | ff_hot | extracted macro | met, stretch |
-| Wake-up to a valid IDLE, slowest of four releases | ≤ 5000 ns | 3532 ns | ss_cold vdd=1.62 | extracted macro | met |
-| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0084 % | ff_hot vdd=1.62 | extracted macro | met |
-| Reference start-up from PD release, slowest of three releases | ≤ 2000 ns | 691 ns | ss_cold | extracted macro | met |
+| Delay, 0 to 2 V step to IDLE release | ≤ 150 ns | 68.0 ns | ss_cold vcm=2.0 | extracted macro | met |
+| Delay, 2 to 0 V step to IDLE assertion | ≤ 150 ns | 88.1 ns | ss_cold vcm=2.0 | extracted macro | met |
+| Active supply current, with the bus-idle timer charging at GAP = 1 | ≤ 40 uA | 13.30 uA | tt | extracted macro | met |
+| Power-down supply current, GAP = 1 | ≤ 1000 nA | 56.9 nA | ff_hot | extracted macro | met |
+| Power-down supply current (stretch) | ≤ 200 nA | 56.9 nA | ff_hot | extracted macro | met, stretch |
+| Wake-up to a valid IDLE, slowest of four releases | ≤ 5000 ns | 3665 ns | ss_cold vdd=1.62 | extracted macro | met |
+| IDLE while powered down and waking, share of VDD | ≤ 10 % | 0.0129 % | ff_hot vdd=1.98 | extracted macro | met |
+| Reference start-up from PD release, slowest of three releases | ≤ 2000 ns | 1235 ns | ss_cold | extracted macro | met |
 | Input resistance of each line | ≥ 100 kOhm | 153.2 kOhm | ff_hot temp=-40 | extracted macro | met |
 | Tap voltage with both lines at 5 V | ≤ 1.62 V | 1.022 V | ss_cold | extracted macro | met |
 | CAN pattern errors, typical corner | ≤ 0 | 0 | tt, both rates, every common mode | extracted macro | met |
 | CAN pattern errors, every corner | ≤ 0 | 0 | every corner, rate and common mode | extracted macro | met |
 | CAN FD pattern errors, 2 and 5 Mbit/s (project row) | ≤ 0 | 0 | every corner, rate and common mode | extracted macro | met |
-| Recessive width less its bit times, 2 Mbit/s, shortest and longest run (project rows) | ≥ -65 and ≤ 40 ns | -20.70 to -13.01 ns | ss_cold and ff_hot | extracted macro | met |
-| The same, 5 Mbit/s (project rows) | ≥ -45 and ≤ 15 ns | -21.50 to -11.67 ns | ss_cold and ff_hot | extracted macro | met |
-| Model against transistors, rising trip | ≤ 20 mV | 0.0004 mV | tt | model | met |
-| False-toggle rate (stretch) | printed only | 1.2e-44 per s | ff_hot | model | printed |
-| Model's falling trip at Vcm 3.0 V (project row) | ≥ 0.5 and ≤ 0.8 V | 0.6508 to 0.6515 V | every corner | model | met |
+| Recessive width less its bit times, 2 Mbit/s, shortest and longest run (project rows) | ≥ -65 and ≤ 40 ns | -20.41 to -12.56 ns | ss_cold and ff_hot | extracted macro | met |
+| The same, 5 Mbit/s (project rows) | ≥ -45 and ≤ 15 ns | -21.33 to -10.81 ns | ss_cold and ff_hot | extracted macro | met |
+| BUSIDLE timeout, GAP = 1 (1 Mbit/s), in bit times, from an empty timer and after a one-bit dominant pulse (project row) | ≥ 6 and ≤ 13 | 7.03 to 11.72 | every corner, -40 and 125 C | extracted macro | met |
+| The same, GAP = 2 (500 kbit/s) | ≥ 6 and ≤ 13 | 6.87 to 11.52 | as above | extracted macro | met |
+| The same, GAP = 3 (250 kbit/s) | ≥ 6 and ≤ 13 | 6.72 to 11.37 | as above | extracted macro | met |
+| The same, GAP = 4 (125 kbit/s) | ≥ 6 and ≤ 13 | 6.63 to 11.27 | as above | extracted macro | met |
+| The same, GAP = 5 (83.33 kbit/s) | ≥ 6 and ≤ 13 | 6.62 to 11.20 | as above | extracted macro | met |
+| BUSIDLE release after a dominant edge, every setting (project row) | ≤ 150 ns | 75.6 ns | ss_cold gap=1 temp=-40 | extracted macro | met |
+| BUSIDLE assertions inside a stuffed frame with 5-bit recessive runs (project row) | ≤ 0 | 0 | every corner, 1 Mbit/s and 83.33 kbit/s | extracted macro | met |
+| BUSIDLE assertions in the 20-bit gap after it (project row) | 1 | 1 | as above | extracted macro | met |
+| BUSIDLE while powered down and waking, share of VDD (project row) | ≤ 10 % | 0.074 % | ff_hot vdd=1.98 | extracted macro | met |
+| Phase margin of the timer's V-to-I loop, GAP = 1 and 5 (project row) | ≥ 60° | 63.5° | ff_hot gap=5 temp=-40 | extracted macro | met |
+| First BUSIDLE after a wake-up, from IDLE rising, GAP = 1, in bit times (stretch, open) | ≤ 13 | 65.3 | ss_cold | extracted macro | missed, in signoff/pending |
+| Model against transistors, rising trip | ≤ 20 mV | 0.0002 mV | tt | model | met |
+| False-toggle rate (stretch) | printed only | 1.3e-44 per s | ff_hot | model | printed |
+| Model's falling trip at Vcm 3.0 V (project row) | ≥ 0.5 and ≤ 0.8 V | 0.6507 to 0.6513 V | every corner | model | met |
 | Logic bench failures | ≤ 0 | 0 | RTL and routed netlist | Icarus | met |
 | Unknown outputs after reset | ≤ 0 | 0 | RTL and routed netlist | Icarus | met |
-| Flow setup slack | ≥ 0 ns | 3.849 ns | slow corner, 5% derate | routed layout | met |
-| Flow hold slack | ≥ 0 ns | 5.115 ns | fast corner, 5% derate | routed layout | met |
+| Flow setup slack | ≥ 0 ns | 3.383 ns | slow corner, 5% derate | routed layout | met |
+| Flow hold slack | ≥ 0 ns | 5.121 ns | fast corner, 5% derate | routed layout | met |
 | Flow violations | ≤ 0 | 0 | routing DRC and antennas | routed layout | met |
 
 The wake bench releases PD onto a recessive bus from the power-down of its operating point and after pulses of 1, 3 and 10 us from the awake state, and the start-up bench after the same three pulses. Each figure is the slowest of its releases, because kird_bias must start from whatever state a power-down leaves it in. While PD is high, en_n empties its diode node and the start-up's sense node, so every release starts the reference as a cold start does.
 
 The supply and power-down rows are judged at one corner each, as the specification states them. Both benches were also run at all three corners with `signoff sim signoff/kird.toml supply powerdown --corner tt,ss_cold,ff_hot` (extracted macro):
 
-| Corner | Active supply current, recessive / dominant / 1 Mbit/s pattern | Power-down supply current |
+| Corner | Active supply current, recessive (timer charging) / dominant / 1 Mbit/s pattern, GAP = 1 | Power-down supply current |
 |---|---|---|
-| tt | 11.96 / 9.96 / 11.10 uA | 0.13 nA |
-| ss_cold | 8.25 / 6.91 / 7.69 uA | 0.09 nA |
-| ff_hot | 18.54 / 15.31 / 17.32 uA | 22.2 nA |
+| tt | 13.30 / 11.32 / 12.54 uA | 0.36 nA |
+| ss_cold | 9.38 / 8.05 / 8.86 uA | 0.26 nA |
+| ff_hot | 20.34 / 17.10 / 19.40 uA | 56.9 nA |
 
-The benches at the crossings of the corners (slow transistors with low resistors, fast transistors with high resistors), with the trips over mismatch, are in doc/crossings.md. They ran on the extracted blocks before the macro was drawn, and on the extracted macro only the delay bench ran there.
+The benches at the crossings of the corners (slow transistors with low resistors, fast transistors with high resistors), with the trips over mismatch, are in doc/crossings.md. They ran on the extracted blocks before the macro was drawn. On the extracted macro the delay bench and the gap and stability benches ran there, and the 1 Mbit/s timeout at the crossing with resistors and capacitor high led to the divider of 39 units.
+
+gap_stability is the phase margin of kird_gap's V-to-I loop. An AC signal on VREF reaches vset, the amplifier's non-inverting input, and vr, the top of the timing resistor, is its inverting input, so the closed loop H = v(vr)/v(vset) equals T/(1 + T) and the loop gain T = H/(1 - H) is read without opening the loop. The figure is 180 degrees plus T's phase where |T| = 1, on the extracted macro with the bus dominant (benches/gap_stability.spice), at GAP = 1 and 5, where the mirror's gates load the loop most and least.
+
+The first BUSIDLE after a wake-up comes late, because kird_gap's V-to-I loop starts from the mirror's gates at vdda and takes tens of microseconds to settle. The stretch row busidle_after_wake prints it (28.7 to 65.3 bit times at 1 Mbit/s) and signoff/pending holds it open. It is never early. The mismatch of GAP = 5 on kird_gap alone, 5.2% at 3σ against the plan's 3%, the block's size (80 x 142 um against 80 x 80 um) and CI's time are open there too.
 
 ## Model and logic
 
@@ -148,7 +163,7 @@ The second runs the unit tests and then the whole sign-off on every configuratio
 
 Both make a Python virtual environment in build/venv and install requirements.txt into it, so any python3 from 3.11 on with its venv module will do, a distribution's own included, and nothing is installed into it. Every Python step of the build, the tests and signoff's scripts runs from build/venv/bin, which the Makefile puts first on PATH.
 
-CI runs `.ci/run`, which installs what the project uses (python3-venv too, where venv or ensurepip is missing), runs `make test` and prints signoff/pending and its own time. Two longer jobs stay outside CI: `make crossings` runs the benches at the crossings of the corners (doc/crossings.md), and `make datasheet` redraws the datasheet's plots from their own `signoff sim` runs in about 13 minutes.
+CI runs `.ci/run`, which installs what the project uses (python3-venv too, where venv or ensurepip is missing), runs `make test` and prints signoff/pending and its own time. `make test` starts every configuration's `signoff run` at once beside the unit tests and prints their outputs in turn once all have ended. Two longer jobs stay outside CI: `make crossings` runs the benches at the crossings of the corners (doc/crossings.md), and `make datasheet` redraws the datasheet's plots from their own `signoff sim` runs in about 13 minutes.
 
 ## Tools
 

@@ -93,3 +93,17 @@ The macro's own row, the slower of the two delays of the delay bench, ran on the
 | | delay_ns, the row's figure | 63.9 ns | 74.1 ns | 150 ns |
 
 Both corners met the row. The other benches above ran on the extracted blocks, before the macro was drawn, and were not run again on the extracted macro at the crossings.
+
+## Bus idle
+
+kird_gap's own bench ran at both crossings on the extracted block, without mismatch (`signoff sim benches/crossings/kird_gap.toml gap --corner ss_reslow,ff_reshigh --samples 0`), and the macro's gap and stability benches on the extracted macro at GAP = 1, at -40 and 125 C (`signoff sim benches/crossings/kird.toml gap stability --corner ss_reslow,ff_reshigh --at gap=1`). The first run found a miss:
+
+| Bench | Figure | ss_reslow | ff_reshigh | Limit |
+|---|---|---|---|---|
+| gap (kird_gap alone, GAP = 1), first divider | timeout_us | 6.87 us | 12.96 us | 6 to 13 us |
+| gap (macro, GAP = 1), first divider, -40 / 125 C | timeout_bits, both runs of each | 6.90 to 6.94 / 7.38 to 7.41 | 12.13 / 13.03 to 13.05 | 6 to 13 |
+| gap (macro, GAP = 1), divider of 39 units, -40 / 125 C | timeout_bits, both runs of each | 6.64 to 6.67 / 7.08 to 7.11 | 11.68 / 12.53 to 12.55 | 6 to 13 |
+| | release_ns | 45.3 / 45.4 ns | 68.7 / 58.0 ns | 150 ns |
+| stability (macro, GAP = 1), first divider, -40 / 125 C | pm_deg | 69.8 / 72.6 | 69.0 / 69.8 | at least 60 |
+
+At ff_reshigh and 125 C the resistors and the capacitor sit at their high ends with the hot end, the worst pair of the R·C spread, and the fast devices at 1.62 V add about a tenth of nominal in the loop and the comparator. The 1 Mbit/s timeout read 13.05 bit times there. Two more units at the bottom of kird_gap's divider raise vset from 14/37 to 16/39 of vref_sw and vth from 20/37 to 22/39, which takes every timeout down by about 4%, and the crossing then reads 12.55. The low end moved with it, to 6.62 bit times at ff_hot and -40 C on GAP = 5 (`signoff sim signoff/kird.toml gap --corner ff_hot --at gap=1,3,5 --at temp=-40`). The stability bench ran with the first divider only, and the other settings and the frame and wake benches did not run at the crossings.

@@ -259,11 +259,11 @@ Metal 3 notches between via pads on 0.3 um risers, via 1 spacing where two colum
 
 ## Bus-idle timer layout: the planted fault went uncaught
 
-With only the schematic's RT units at half length, LVS of the unpatched layout failed instead of the row, and with the layout left alone the extraction kept l 60 um units. The script now has rt_length and a cell of its own for RT, and the planted fault sets both. The row then reads 3.94 us at ff_hot, under its 6 us floor.
+With only the schematic's RT units at half length, LVS of the unpatched layout failed instead of the row, and with the layout left alone the extraction kept l 60 um units. The script now has rt_length and a cell of its own for RT, and the planted fault sets both. With the first divider of 37 units the row then read 3.94 us at ff_hot, under its 6 us floor.
 
 ## Bus-idle timer layout: larger than planned
 
-The block is 80.0 x 140.6 um against the plan's 80 x 80 um. The two rows of l 20 um devices (the mirror units, and the compensation, amplifier and hysteresis devices) and the 55-unit resistor row take 91 um of height before any wiring, and the capacitor covers the resistor row and only the lower 9 um of the mirror row. The macro grew from 320 to 408 um in width to take it beside kird_ctrl.
+The block is 80.0 x 142.2 um against the plan's 80 x 80 um. The two rows of l 20 um devices (the mirror units, and the compensation, amplifier and hysteresis devices) and the 57-unit resistor row take 93 um of height before any wiring, and the capacitor covers the resistor row and only the lower part of the mirror row. The macro grew from 320 to 408 um in width to take it beside kird_ctrl.
 
 ## Power timer: kird_gap's tails on vbp
 
@@ -272,3 +272,7 @@ With kird_gap's four tails added to the vbp loads of the kird_pwr bench, vbp set
 ## CI time: the macro doubled in size
 
 kird_gap and the larger kird_ctrl took the extracted macro from 464 devices and 1100 capacitors to 858 and 2799, and a trip run on it took about 2.5 times as long under CI's load. The trip bench's step bound went from 200 to 500 ns, which halves its runs and moved the trips of a tt run by 0.2 mV at most. KLU in place of SPARSE was no faster on this netlist and needed source stepping at the operating point.
+
+## Bus-idle timer: the crossing with resistors and capacitor high
+
+At the crossing ff_reshigh (ff, resistors and capacitors high, 1.62 V) and 125 C the 1 Mbit/s timeout on the extracted macro read 13.05 bit times, over the 13 of its row, while the sign-off corners met it. The resistor and capacitor spread alone gives 1.332 of nominal there, and the fast devices at the low supply added about a tenth more. kird_gap's divider gained two units below vset, 39 in place of 37, which moves vset from 14/37 to 16/39 of vref_sw and vth from 20/37 to 22/39 and shortens every timeout by about 4%. The odd junctions of the resistor row sit on its right, where the taps are wired, so the count had to change by two. The crossing then reads 12.55 bit times and the shortest timeout at the sign-off corners 6.62 (doc/crossings.md).
