@@ -187,3 +187,12 @@ proc half_width {instance} {
     set placement [dict get $::placed $instance]
     return [expr {[dict get $::fingers [dict get $placement cell] w] / 2.0}]
 }
+
+# A cell holding one res_high_po unit of the kit's continuous-width model, made the current cell
+proc resistor_cell {name width length} {
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+        [list w $width l $length wmax $width guard 0]]
+}

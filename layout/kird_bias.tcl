@@ -63,11 +63,7 @@ proc stack {x y} {
 
 finger_cells kird_bias $finger_table
 
-cellname create kird_bias_rs
-load kird_bias_rs
-box values 0 0 0 0
-sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-    [list w $rs_width l $rs_length wmax $rs_width guard 0]]
+resistor_cell kird_bias_rs $rs_width $rs_length
 
 cellname create kird_bias
 load kird_bias

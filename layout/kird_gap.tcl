@@ -235,17 +235,8 @@ proc terminal_offset {cell orient which} {
     return [orient_point $orient {*}$local]
 }
 
-cellname create kird_gap_unit
-load kird_gap_unit
-box values 0 0 0 0
-sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-    [list w $unit_width l $unit_length wmax $unit_width guard 0]]
-
-cellname create kird_gap_rt
-load kird_gap_rt
-box values 0 0 0 0
-sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-    [list w $unit_width l $rt_length wmax $unit_width guard 0]]
+resistor_cell kird_gap_unit $unit_width $unit_length
+resistor_cell kird_gap_rt $unit_width $rt_length
 
 cellname create kird_gap_ct
 load kird_gap_ct
