@@ -1,6 +1,6 @@
 # KIRD: CAN bus idle detector for SKY130
 
-KIRD is a hard macro for the SKY130 process that raises IDLE while a CAN bus is recessive. A bus-powered sensor node can use IDLE to harvest energy from the bus only while the bus is idle. IDLE asserts when the bus differential falls below about 0.65 V and releases when it rises above about 0.76 V. Both trips are ratios of identical res_high_po resistors times the 1.2 V reference on VREF, so the window needs no trim and holds inside the receiver limits of ISO 11898 (0.5 to 0.9 V) over process, supply, temperature and mismatch. The macro draws about 13 uA at the typical corner and at most about 57 nA when powered down. It follows a CAN FD data phase at 2 and 5 Mbit/s with the same circuit. A second output, BUSIDLE, rises only once the bus has been recessive for longer than any recessive run inside a CAN frame, so a harvester switched by it loads the bus only between frames. Three static pins, GAP[2:0], set its timeout for the bit rate in use.
+KIRD is a hard macro for the SKY130 process that raises IDLE while a CAN bus is recessive. A bus-powered sensor node can use IDLE to harvest energy from the bus only while the bus is idle. IDLE asserts when the bus differential falls below about 0.65 V and releases when it rises above about 0.76 V. Both trips are ratios of identical res_high_po resistors times the 1.2 V reference on VREF, so the window needs no trim and holds inside the receiver limits of ISO 11898 (0.5 to 0.9 V) over process, supply, temperature and mismatch. The macro draws about 13 uA at the typical corner. Powered down with GAP = 1 it draws at most about 57 nA, and more with the timer off (GAP = 0). It follows a CAN FD data phase at 2 and 5 Mbit/s with the same circuit. A second output, BUSIDLE, rises only once the bus has been recessive for longer than any recessive run inside a CAN frame, so a harvester switched by it loads the bus only between frames. Three static pins, GAP[2:0], set its timeout for the bit rate in use.
 
 ## Block diagram
 
@@ -101,7 +101,7 @@ The figures come from the sign-off run `signoff run signoff/kird.toml` that `mak
 
 The supply and power-down rows are judged at one corner each, tt and ff_hot, as the specification states them. Their other corners come from `signoff sim signoff/kird.toml supply powerdown --corner tt,ss_cold,ff_hot`:
 
-| Corner | Recessive / dominant / 1 Mbit/s pattern | Power-down |
+| Corner | Recessive / dominant / 1 Mbit/s pattern, GAP = 1 | Power-down, GAP = 1 |
 |---|---|---|
 | tt | 13.30 / 11.32 / 12.54 uA | 0.36 nA |
 | ss_cold | 9.38 / 8.05 / 8.86 uA | 0.26 nA |
