@@ -106,7 +106,7 @@ The table comes from the run `signoff run signoff/kird.toml` (its spec/table.md)
 | BUSIDLE assertions inside a stuffed frame with 5-bit recessive runs (project row) | ≤ 0 | 0 | every corner, 1 Mbit/s and 83.33 kbit/s | extracted macro | met |
 | BUSIDLE assertions in the 20-bit gap after it (project row) | 1 | 1 | as above | extracted macro | met |
 | BUSIDLE while powered down and waking, share of VDD (project row) | ≤ 10 % | 0.074 % | ff_hot vdd=1.98 | extracted macro | met |
-| Phase margin of the timer's V-to-I loop, GAP = 1 and 5 (project row) | ≥ 60° | 63.5° | ff_hot gap=5 temp=-40 | extracted macro | met |
+| Phase margin of the timer's V-to-I loop, GAP = 1 and 5 | ≥ 60° | 63.5° | ff_hot gap=5 temp=-40 | extracted macro | met |
 | First BUSIDLE after a wake-up, from IDLE rising, GAP = 1, in bit times (stretch, open) | ≤ 13 | 65.3 | ss_cold | extracted macro | missed, in signoff/pending |
 | Model against transistors, rising trip | ≤ 20 mV | 0.0002 mV | tt | model | met |
 | False-toggle rate (stretch) | printed only | 1.3e-44 per s | ff_hot | model | printed |
